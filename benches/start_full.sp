@@ -1,0 +1,17 @@
+sculpin start-up from the supply ramp, full range
+.include ../spice/sculpin.sp
+.include resonator.sp
+.param rx=8.95k range_level={vdd}
+.include rig.inc
+.control
+set num_threads=1
+save v(xi) v(clk) i(vsup)
+tran 10p 6u 0 20p
+
+* WAVEFORMS FOR THE MEASUREMENT PACKAGE
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wave.txt v(xi) v(clk) i(vsup)
+.endc
+.end

@@ -1,0 +1,114 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and a second set of
+cases came from another reading of the plan and the specification. Each finding below has its
+failing case, its severity, what was done and the bench or run that covers it. Status is at the
+first transistor-level build of the whole macro, schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - The full range (M = 1.18) is beyond the Pierce limit. With poles at 4 GHz there is no
+       zero-phase crossing and the part never starts.
+     - blocker
+     - The preamplifier lags by 70 degrees at 603 MHz, from a dominant pole at D1 (0.42 GHz, set
+       by a MIM capacitor) and a second at D2 (1.9 GHz). The network model finds no growing mode
+       for poles at 2 GHz or above.
+     - loop_full and start_full at the four corners. The loop analysis note and its script.
+   * - R2
+     - Two crossings in the band. A bench that reads the wrong one passes a dead part or fails a
+       good one, and the window is only about 8.4 dB wide.
+     - major
+     - loop_full and loop_econ print gain_db at the falling crossing and rise_db at the rising
+       one. The full range is centred at 6.2 dB and -2.0 dB at tt. The corner spread (about
+       -2.1 dB at ss_hot, rise above 0 dB at ff_cold) exceeds the window, so the corner rows stay
+       on the pending list until biasing that holds gm is reviewed.
+     - loop_full and loop_econ at the four corners, recorded in the README results table.
+   * - R3
+     - A low resistance at XO removes the resonant crossing, and the relaxation mode needs one
+       AC-coupling corner far above the other two.
+     - blocker
+     - No resistor is placed at XO. The XI and G2 corners are near 4 and 3 MHz and G3 is high.
+       XO is 2.8 kOhm at low frequency but only 1.6 kOhm at 603 MHz, through the Cgd and
+       pseudo-resistor feedback of stage 3. This is still open: it slows start-up (see R4).
+     - stability (1 kHz to 20 GHz, both ranges, every corner): lowest margin 6.9 dB. start_full.
+   * - R4
+     - Start-up grows from microvolts and each stage biases up railed, so start-up can exceed
+       3 us.
+     - major
+     - Economy starts in 1.7 us at tt. The full range needs about 4.1 us at tt, because the
+       pseudo-resistor chain settles in about 0.9 us, during which the seed decays to about 2 uV,
+       and growth is about 4 per us. Shorter pseudo-resistors were tried and made it worse. Still
+       open and on the pending list.
+     - start_full and start_econ at the four corners, and their XI envelopes.
+   * - R5
+     - A start-up figure taken from a record that is truncated, still growing or dead.
+     - major
+     - The measurement package prints no figure unless the record reaches the stop time, the last
+       two 0.5 us envelope means agree within 2% and the amplitude is at least 20 mV.
+     - pytest cases for a truncated, a still-growing and a dead record, each of which must fail.
+   * - R6
+     - The sign-off run does not fit in CI.
+     - blocker
+     - Pushing runs at tt only. Mismatch and the planted fault aim at the AC loop bench. A start-up
+       transient takes about 3 minutes.
+     - The wall time printed by .ci/run, recorded in the README.
+   * - R7
+     - Stage currents did not buy the planned poles once every node was counted with the next
+       gate's Miller term.
+     - major
+     - Node capacitances were taken from the poles of the transistor amplifier, so every Miller
+       term and bottom plate is counted (node table in the loop analysis note).
+     - loop_full and loop_econ, and the node table.
+   * - R8
+     - Economy with the 8.95 kOhm resonator may run at some corners and not others.
+     - minor
+     - The economy range is specified for Rx up to 3 kOhm only. The recorded run of start_econ
+       with 8.95 kOhm at the four corners has not been made yet.
+     - Not built yet, on the pending list.
+   * - C1
+     - A mismatch sample with gain_db 9.5 and rise_db +0.5 cannot oscillate, yet passes the
+       mismatch row because no row holds rise_db.
+     - major
+     - gain_db is printed only when a rising crossing exists and rise_db is below 0 dB, so such a
+       sample gives no figure and fails loop_gain_full or loop_gain_mismatch.
+     - loop_full at ff_cold already shows it: rise_db is +1.4 dB and no gain_db is printed.
+   * - C2
+     - Current-source loads give stage gains of 10 or more, so A12 is far too high for the window
+       and no load capacitor gives the gain and the lag together.
+     - major
+     - Stages 1 and 2 carry diode-connected NMOS loads beside the PMOS sources. A2 is 3.0 and A1
+       is 7.8 (full) at low frequency. In stage 1 the drain conductances count as much as the
+       diode, so A1 is less of a device ratio than the case assumed.
+     - loop_full and loop_econ, and the node table in the loop analysis note.
+   * - C3
+     - The economy range changes only stage 3, so its loop gain is about 7 dB, not 14 dB.
+     - major
+     - RANGE also takes the larger stage 1 diode and part of the lag capacitor out, which raises
+       A1 by 1.5 times while the lag pole stays near 0.45 GHz. Economy is 12.2 dB at tt and at
+       least 9.4 dB at every corner. The budget line of 14 dB is not reached.
+     - loop_econ at the four corners.
+   * - C4
+     - With both poles near 1 GHz no gain meets the loop-gain and spurious limits together.
+     - major
+     - The poles are split (0.42 and 1.9 GHz in the circuit). An early economy range that raised
+       A2 brought the second pole down to 0.8 GHz, and the ring margin fell to -0.6 dB at
+       ss_cold. A2 is now fixed.
+     - stability at the four corners (lowest margin 6.9 dB).
+
+Cases not yet covered
+---------------------
+
+- Duty cycle under mismatch was not simulated. At ss_cold with 40 mV on XI a 2 mV offset between
+  the first and second squarer inverters moves the duty cycle to 41.6% or 58.2% (squarer bench,
+  hand run with a deliberate offset), and XI swings only about 33 mV at tt.
+- The crossings of slow and cold, fast and hot at low supply, and passives against transistors have
+  not been run for any block.

@@ -1,0 +1,80 @@
+Design failures
+===============
+
+Each entry is a failure met while the first transistor-level build was brought up at typical, with
+its cause and the fix that went in. Figures are from hand runs of the named bench at tt unless a
+corner is given.
+
+Relaxation mode near 11 MHz
+---------------------------
+
+An early amplifier had all three AC-coupling corners between 20 and 40 MHz. The start-up transient
+oscillated at about 10.7 MHz with 0.53 V peak to peak at XO, and the stability sweep showed a
+crossing at 11.6 MHz with +1.1 dB. The three leads added to 180 degrees while the mid-band loop
+gain through Cf was still above unity.
+
+Fix: the XI and G2 corners were moved down to about 4 and 3 MHz with long pseudo-resistors, and the
+G3 corner was kept high with a short one. The low-frequency crossing moved to about 3.6 MHz, more
+than 12 dB under unity.
+
+No resonant crossing with a short stage 3
+-----------------------------------------
+
+With stage 3 at L = 0.18 um its drain resistance was about 2.4 kOhm and XO fell near 1.2 kOhm.
+loop_full found no zero-phase crossing in the resonator band. This is the case of the design
+review's finding on XO resistance. Stage 3 went to a longer channel (0.5 um at first, 0.35 um in
+the final sizing, where a wider device keeps gm).
+
+Tian probe without excitation
+-----------------------------
+
+The shared bench rig leaves both probe sources at zero so that the transient benches see a plain
+short. The first loop measurement forgot to switch the voltage source on for its first run, and
+loop_full read 16.8 dB with a 21 dB gap between the crossings. A linear two-pole amplifier in the
+same rig, whose loop gain is known from the network equations, showed the error at once. The
+measurement now sets the probe sources itself, and the linear check reproduces the network model to
+0.01 dB (5.73 dB and -2.65 dB at 20 mS with poles at 1 GHz).
+
+Stability sweep that never saw a crossing
+-----------------------------------------
+
+The first stability measurement joined its conditions with `<>` and a compound `if`, which the
+ngspice control language evaluated as false without an error. margin_db then came only from the
+sweep ends (69 dB). A dump of the phase showed the ring crossing near 0.9 GHz. The tests are now
+nested single conditions.
+
+Slow growth at the top of the window
+------------------------------------
+
+With the full range centred at 7.6 dB and -1.0 dB the resonator mode grew by only 1.2 to 2.5 per
+us, and XI was still growing at 5 us, so start_full gave no figure. Growth is fastest in the middle
+of the window and falls to zero where the rising crossing reaches 0 dB. It also falls with the
+resistance at XO (see the loop note). The full range was centred lower, near 6.2 dB and -2.0 dB.
+
+Ring mode when the range switch raised stage 2 gain
+---------------------------------------------------
+
+The first economy range switched out half of the stage 2 diode to raise A2. That moved the second
+pole down to about 0.8 GHz, next to the lag pole, and the ring mode near 0.87 GHz was only 1.4 dB
+under unity in economy at tt and 0.6 dB over it at ss_cold. The stage 2 diode is now fixed and
+RANGE switches the stage 1 diode and part of the lag capacitor together. The poles stay split and
+the margin is above 6.9 dB in both ranges at all four corners.
+
+Squarer bias that moved with signal level
+-----------------------------------------
+
+A single NMOS pseudo-resistor around the first squarer inverter conducts more on one half cycle
+than the other, so its bias point moved with amplitude. The duty cycle was 45% at 40 mV and 32% at
+283 mV on XI. A complementary NMOS and PMOS pair cancels most of it, and the duty stays between
+48 and 50.2% from 40 to 300 mV at all four corners (squarer_block bench).
+
+Seed lost while the stage biases settle
+---------------------------------------
+
+The supply ramp leaves about 0.4 mV peak to peak at XI at 0.5 us, but the stage biases settle in
+sequence through their pseudo-resistors (XI by about 0.5 us, then G2 by about 0.9 us). Until then
+the loop is damped and the seed falls to about 2 uV. Growth from there takes about 3 us, so the
+full range settles near 4.2 us at tt. Shorter pseudo-resistors (8 um and 3 um) settled the biases
+twice as fast but loaded D1 and XI, narrowed the crossing gap from 8.1 to 7.4 dB and slowed growth to
+2.2 per us, which was worse overall. This failure is still open (start-up row on the pending list),
+and the start-up benches run for 6 us so that a settled record is measured.

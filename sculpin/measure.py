@@ -1,0 +1,286 @@
+import argparse
+import sys
+
+import numpy as np
+from scipy.integrate import cumulative_trapezoid
+from scipy.ndimage import maximum_filter1d, minimum_filter1d
+
+COLUMNS = ("time", "v(xi)", "v(clk)", "i(vdd)")
+WINDOW = 0.5e-6  # s, final averaging window
+STOP_TOLERANCE = 1e-3  # of the stop time
+SETTLE_TOLERANCE = 0.02  # last two envelope means
+MIN_AMPLITUDE = 0.020  # V, zero to peak
+STARTUP_FRACTION = 0.9
+CLOCK_BAND = 0.1  # hysteresis, fraction of VDD
+MIN_SAMPLES_PER_PERIOD = 8
+MAX_POINTS = 4_000_000  # uniform grid
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING
+
+def read_wave(path):
+    """Columns time, v(xi), v(clk), i(vdd) of a wrdata file, as arrays."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except UnicodeDecodeError:
+        raise MeasureError("not an ASCII waveform file") from None
+    except OSError as error:
+        raise MeasureError(f"cannot read the file ({error.strerror or error})") from None
+
+    rows = []
+    numbers = []
+    header = False
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            if header or rows or any(_is_number(field) for field in fields):
+                raise MeasureError(f"line {number} is not a row of numbers: {line.strip()[:60]!r}") from None
+            if len(fields) != len(COLUMNS):
+                raise MeasureError(
+                    f"line {number}: header names {len(fields)} vectors, expected {len(COLUMNS)} "
+                    f"({' '.join(COLUMNS)})")
+            header = True
+            continue
+        if len(values) != len(COLUMNS):
+            raise MeasureError(f"line {number} has {len(values)} columns, expected {len(COLUMNS)}")
+        rows.append(values)
+        numbers.append(number)
+
+    if not rows:
+        raise MeasureError("no data rows")
+    data = np.array(rows)
+    check_samples(data[:, 0], data[:, 1:].T, numbers)
+    return tuple(data[:, column].copy() for column in range(len(COLUMNS)))
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def check_samples(time, signals, lines=None):
+    """Reject NaN or Inf, and a time axis that does not strictly increase."""
+    def where(index):
+        return f"line {lines[index]}" if lines is not None else f"sample {index}"
+
+    if time.size < 2:
+        raise MeasureError("fewer than two samples")
+    for name, values in zip(COLUMNS, (time, *signals)):
+        if values.shape != time.shape:
+            raise MeasureError(f"{name} has {values.size} samples, time has {time.size}")
+        bad = np.flatnonzero(~np.isfinite(values))
+        if bad.size:
+            raise MeasureError(f"{where(bad[0])}: {name} is {values[bad[0]]}")
+    backward = np.flatnonzero(np.diff(time) <= 0)
+    if backward.size:
+        index = backward[0] + 1
+        raise MeasureError(f"{where(index)}: time {time[index]:.6e} is not after {time[index - 1]:.6e}")
+
+
+# RESAMPLING
+
+def resample(time, *signals, step=None):
+    """Uniform grid over the record and the signals interpolated onto it."""
+    if step is None:
+        step = max(float(np.median(np.diff(time))), (time[-1] - time[0]) / MAX_POINTS)
+    count = int(np.floor((time[-1] - time[0]) / step)) + 1
+    grid = time[0] + step * np.arange(count)
+    return (grid, *(np.interp(grid, time, signal) for signal in signals))
+
+
+# ENVELOPE
+
+def dominant_period(time, signal, cycles=10):
+    """Period of the strongest tone on a uniform grid, with at least `cycles` in the span."""
+    samples = signal - signal.mean()
+    spectrum = np.abs(np.fft.rfft(samples * np.hanning(samples.size)))
+    resolution = 1.0 / (samples.size * (time[1] - time[0]))
+    lowest = max(int(cycles), 1)  # bin k holds k cycles
+    if spectrum.size < lowest + 3:
+        raise MeasureError("final window too short for the oscillation")
+    peak = lowest + int(np.argmax(spectrum[lowest:-1]))
+    if spectrum[peak] <= 0:
+        raise MeasureError("XI holds no oscillation")
+
+    # Gaussian interpolation of the Hann peak
+    below, centre, above = np.log(np.maximum(spectrum[peak - 1:peak + 2], 1e-300))
+    curvature = below - 2 * centre + above
+    offset = 0.5 * (below - above) / curvature if curvature < 0 else 0.0
+    return 1.0 / ((peak + offset) * resolution)
+
+
+def envelope(time, signal, period):
+    """Half peak-to-peak over two periods, about the one-period running mean; uniform grid."""
+    step = time[1] - time[0]
+    half = 0.5 * period
+
+    # one-period running mean
+    integral = cumulative_trapezoid(signal, time, initial=0.0)
+    inner = (time - half >= time[0]) & (time + half <= time[-1])
+    centre = time[inner]
+    running = (np.interp(centre + half, time, integral) - np.interp(centre - half, time, integral)) / period
+    ripple = signal[inner] - running
+
+    # two-period extremes
+    width = 2 * int(round(period / step)) + 1
+    if ripple.size <= 2 * width:
+        raise MeasureError("record holds too few oscillation periods")
+    high = maximum_filter1d(ripple, width)
+    low = minimum_filter1d(ripple, width)
+    edge = width // 2
+    return centre[edge:-edge], 0.5 * (high - low)[edge:-edge]
+
+
+def startup_time(time, envelope, final, fraction=STARTUP_FRACTION):
+    """First time after which the envelope stays above fraction * final."""
+    level = fraction * final
+    below = np.flatnonzero(envelope < level)
+    if below.size == 0:
+        raise MeasureError(f"XI envelope is above {fraction:.0%} of its final value from the first cycle, "
+                           "so the start-up is not in the record")
+    last = below[-1]
+    if last == envelope.size - 1:
+        raise MeasureError(f"XI envelope ends below {fraction:.0%} of its final value")
+    rise = envelope[last + 1] - envelope[last]
+    return time[last] + (level - envelope[last]) * (time[last + 1] - time[last]) / rise
+
+
+# CLOCK
+
+def crossings(time, signal, level, band):
+    """Rising and falling crossings of level, each counted once the signal leaves level +- band."""
+    state = np.zeros(signal.size, dtype=np.int8)
+    state[signal > level + band] = 1
+    state[signal < level - band] = -1
+    settled = np.flatnonzero(state)
+    changes = np.flatnonzero(np.diff(state[settled]) != 0)
+
+    rising = []
+    falling = []
+    for change in changes:
+        start, end = settled[change], settled[change + 1]
+        offset = signal[start:end + 1] - level
+        upward = state[end] > 0
+        if upward:
+            step = np.flatnonzero((offset[:-1] < 0) & (offset[1:] >= 0))[0]
+        else:
+            step = np.flatnonzero((offset[:-1] > 0) & (offset[1:] <= 0))[0]
+        index = start + step
+        slope = (signal[index + 1] - signal[index]) / (time[index + 1] - time[index])
+        instant = time[index] + (level - signal[index]) / slope
+        (rising if upward else falling).append(instant)
+    return np.array(rising), np.array(falling)
+
+
+def clock_figures(time, clock, vdd):
+    """Mean frequency (Hz) and duty cycle (fraction) over whole CLK cycles, threshold VDD/2."""
+    level = 0.5 * vdd
+    rising, falling = crossings(time, clock, level, CLOCK_BAND * vdd)
+    if rising.size < 2:
+        raise MeasureError(f"CLK does not toggle through VDD/2 ({level:.4g} V) in the final window")
+    span = rising[-1] - rising[0]
+    period = span / (rising.size - 1)
+    if rising[0] - time[0] > 2 * period or time[-1] - rising[-1] > 2 * period:
+        raise MeasureError("CLK stops toggling inside the final window")
+
+    inner = falling[(falling > rising[0]) & (falling < rising[-1])]
+    if inner.size != rising.size - 1:
+        raise MeasureError("CLK rising and falling edges do not alternate")
+    high = np.sum(inner - rising[:-1])
+    return 1.0 / period, high / span
+
+
+# MEASUREMENT
+
+def measure(time, xi, clk, idd, stop, vdd, window=WINDOW):
+    """Figures of one start-up record, in printed units; raises MeasureError on an invalid record."""
+    time, xi, clk, idd = (np.asarray(values, dtype=float) for values in (time, xi, clk, idd))
+    check_samples(time, (xi, clk, idd))
+    if not (stop > 0 and vdd > 0 and window > 0):
+        raise MeasureError("stop time, supply and window must be positive")
+
+    # record length
+    end = time[-1]
+    if end < stop * (1 - STOP_TOLERANCE):
+        raise MeasureError(f"record ends at {end * 1e6:.4f} us, before the stop time {stop * 1e6:.4f} us")
+    if end - time[0] < 2 * window:
+        raise MeasureError(f"record is shorter than two {window * 1e6:g} us windows")
+
+    # XI envelope
+    grid, xi_grid, idd_grid = resample(time, xi, idd)
+    final_grid = grid >= end - window
+    swing = 0.5 * np.ptp(xi_grid[final_grid])
+    if swing < MIN_AMPLITUDE:
+        raise MeasureError(f"XI swings by {swing * 1e3:.3g} mV in the final window, below "
+                           f"{MIN_AMPLITUDE * 1e3:g} mV, so the oscillator has not started")
+    period = dominant_period(grid[final_grid], xi_grid[final_grid])
+    coarsest = np.max(np.diff(time[time >= end - 2 * window]))
+    if coarsest > period / MIN_SAMPLES_PER_PERIOD:
+        raise MeasureError(f"time step of {coarsest * 1e12:.0f} ps is too coarse for a "
+                           f"{period * 1e9:.3g} ns period")
+    envelope_time, envelope_value = envelope(grid, xi_grid, period)
+
+    # settling and amplitude
+    last = envelope_time >= end - window
+    previous = (envelope_time >= end - 2 * window) & ~last
+    final = float(np.mean(envelope_value[last]))
+    earlier = float(np.mean(envelope_value[previous]))
+    if final < MIN_AMPLITUDE:
+        raise MeasureError(f"final XI amplitude of {final * 1e3:.3g} mV is below "
+                           f"{MIN_AMPLITUDE * 1e3:g} mV, so the oscillator has not started")
+    change = (final - earlier) / final
+    if abs(change) > SETTLE_TOLERANCE:
+        raise MeasureError(f"XI envelope has not settled, its last two {window * 1e6:g} us means "
+                           f"differ by {change * 100:+.2f}%")
+    startup = startup_time(envelope_time, envelope_value, final)
+
+    # clock and supply
+    final_raw = time >= end - window
+    frequency, duty = clock_figures(time[final_raw], clk[final_raw], vdd)
+    current = -float(np.mean(idd_grid[final_grid]))
+
+    return {
+        "startup_us": float(startup) * 1e6,
+        "freq_mhz": float(frequency) * 1e-6,
+        "amp_mv": final * 1e3,
+        "duty_pct": float(duty) * 100,
+        "idd_ma": current * 1e3,
+    }
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m sculpin.measure",
+        description="Start-up time, frequency, amplitude, duty cycle and supply current "
+                    "of a transient record written by wrdata (time, v(xi), v(clk), i(vdd)).")
+    parser.add_argument("wave", metavar="WAVEFILE")
+    parser.add_argument("--stop", type=float, required=True, help="transient stop time in s")
+    parser.add_argument("--vdd", type=float, required=True, help="supply in V, CLK threshold VDD/2")
+    args = parser.parse_args(argv)
+
+    try:
+        figures = measure(*read_wave(args.wave), stop=args.stop, vdd=args.vdd)
+    except MeasureError as error:
+        print(f"sculpin.measure: {args.wave}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,273 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sculpin.measure import MeasureError, measure, read_wave
+from sculpin.pushing import pushing_ppm
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+FREQUENCY = 603e6
+AMPLITUDE = 0.150
+BIAS = 0.5
+TAU = 0.3e-6
+CURRENT = 2.0e-3
+STOP = 5e-6
+VDD = 1.2
+NAMES = ["startup_us", "freq_mhz", "amp_mv", "duty_pct", "idd_ma"]
+
+
+# SYNTHETIC RECORDS
+
+def rising(amplitude=AMPLITUDE, tau=TAU):
+    return lambda time: amplitude * (1 - np.exp(-time / tau))
+
+
+def piecewise(points):
+    times = np.array([point[0] for point in points]) * 1e-6
+    values = np.array([point[1] for point in points]) * AMPLITUDE
+    return lambda time: np.interp(time, times, values)
+
+
+def record(envelope=None, stop=STOP, frequency=FREQUENCY, duty=0.5, vdd=VDD, soft_clock=False, seed=1,
+           step_range=(6e-12, 20e-12)):
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(*step_range, int(stop / step_range[0]) + 1)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = np.append(time[time < stop], stop)
+
+    phase = 2 * np.pi * frequency * time
+    envelope = envelope or rising()
+    xi = BIAS * (1 - np.exp(-time / 50e-9)) + envelope(time) * np.sin(phase)
+    if soft_clock:
+        clk = 0.5 * vdd * (1 + 0.9 * np.sin(phase))
+    else:
+        clk = 0.5 * vdd * (1 + np.tanh((np.sin(phase) - np.cos(np.pi * duty)) / 0.05))
+    idd = -(CURRENT + 0.4e-3 * np.sin(phase + 0.3))
+    return time, xi, clk, idd
+
+
+def write_wave(path, columns):
+    np.savetxt(path, np.column_stack(columns), fmt="%.15e", delimiter="  ",
+               header=" time  v(xi)  v(clk)  i(vdd)", comments="")
+
+
+def run(module, *arguments):
+    return subprocess.run([sys.executable, "-m", module, *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def figures_of(stdout):
+    pairs = [re.fullmatch(r"(\w+) = (\S+)", line) for line in stdout.splitlines()]
+    assert all(pairs), stdout
+    return {pair.group(1): float(pair.group(2)) for pair in pairs}
+
+
+# KNOWN ANSWERS
+
+def test_sine_of_known_figures():
+    figures = measure(*record(duty=0.4), stop=STOP, vdd=VDD)
+    assert list(figures) == NAMES
+    assert figures["freq_mhz"] == pytest.approx(603.0, abs=603.0 * 5e-6)
+    assert figures["amp_mv"] == pytest.approx(150.0, rel=3e-3)
+    assert figures["startup_us"] == pytest.approx(TAU * np.log(10) * 1e6, abs=0.003)
+    assert figures["duty_pct"] == pytest.approx(40.0, abs=0.1)
+    assert figures["idd_ma"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_inverted_clock_gives_complement_duty():
+    time, xi, clk, idd = record(duty=0.4)
+    figures = measure(time, xi, VDD - clk, idd, stop=STOP, vdd=VDD)
+    assert figures["duty_pct"] == pytest.approx(60.0, abs=0.1)
+    assert figures["freq_mhz"] == pytest.approx(603.0, abs=603.0 * 5e-6)
+
+
+def test_clock_threshold_follows_supply():
+    figures = measure(*record(vdd=1.32, soft_clock=True), stop=STOP, vdd=1.32)
+    assert figures["duty_pct"] == pytest.approx(50.0, abs=0.2)
+    shifted = measure(*record(vdd=1.32, soft_clock=True), stop=STOP, vdd=1.2)
+    assert shifted["duty_pct"] == pytest.approx(50 + 100 * np.arcsin(0.06 / 0.594) / np.pi, abs=0.2)
+
+
+# START-UP PICKS THE LAST RECOVERY
+
+@pytest.mark.parametrize("points, expected_us", [
+    ([(0, 0), (1.0, 0.95), (1.2, 0.80), (1.6, 1.0), (5, 1.0)], 1.4),
+    ([(0, 0), (1.0, 0.95), (1.2, 0.92), (1.6, 1.0), (5, 1.0)], 0.9 / 0.95),
+    ([(0, 0), (1.0, 0.95), (1.2, 0.80), (1.6, 1.0), (2.0, 1.0), (2.2, 0.92), (2.6, 1.0), (5, 1.0)], 1.4),
+    ([(0, 0), (1.0, 0.95), (1.2, 0.92), (1.6, 1.0), (2.0, 1.0), (2.2, 0.80), (2.6, 1.0), (5, 1.0)], 2.4),
+], ids=["dip_below", "dip_above", "deep_then_shallow", "shallow_then_deep"])
+def test_startup_is_last_crossing(points, expected_us):
+    figures = measure(*record(piecewise(points)), stop=STOP, vdd=VDD)
+    assert figures["startup_us"] == pytest.approx(expected_us, abs=0.005)
+
+
+# INVALID RECORDS
+
+@pytest.mark.parametrize("end", [4.0e-6, 4.9e-6])
+def test_truncated_record_fails(end):
+    with pytest.raises(MeasureError, match="stop time"):
+        measure(*record(stop=end), stop=STOP, vdd=VDD)
+
+
+def test_record_within_stop_tolerance_passes():
+    figures = measure(*record(stop=STOP - 2e-12), stop=STOP, vdd=VDD)
+    assert figures["amp_mv"] == pytest.approx(150.0, rel=3e-3)
+
+
+@pytest.mark.parametrize("envelope", [
+    rising(tau=2e-6),
+    lambda time: rising(tau=0.1e-6)(time) * (1 - 0.06e6 * time),
+], ids=["growing", "shrinking"])
+def test_unsettled_record_fails(envelope):
+    with pytest.raises(MeasureError, match="not settled"):
+        measure(*record(envelope), stop=STOP, vdd=VDD)
+
+
+@pytest.mark.parametrize("slope, settled", [(0.03e6, True), (0.05e6, False)])
+def test_settling_limit_is_two_percent(slope, settled):
+    def envelope(time):
+        return rising(tau=0.1e-6)(time) * (1 + slope * (time - STOP))
+    columns = record(envelope)
+    if settled:
+        assert measure(*columns, stop=STOP, vdd=VDD)["amp_mv"] > 140
+    else:
+        with pytest.raises(MeasureError, match="not settled"):
+            measure(*columns, stop=STOP, vdd=VDD)
+
+
+@pytest.mark.parametrize("amplitude, started", [(0.010, False), (0.015, False), (0.025, True)])
+def test_amplitude_limit_is_20_mv(amplitude, started):
+    columns = record(rising(amplitude))
+    if started:
+        assert measure(*columns, stop=STOP, vdd=VDD)["amp_mv"] == pytest.approx(25.0, rel=3e-3)
+    else:
+        with pytest.raises(MeasureError, match="below 20 mV"):
+            measure(*columns, stop=STOP, vdd=VDD)
+
+
+def test_wandering_bias_leaves_amplitude():
+    time, xi, clk, idd = record()
+    wandering = xi + 0.1 * np.sin(2 * np.pi * 10e6 * time)
+    figures = measure(time, wandering, clk, idd, stop=STOP, vdd=VDD)
+    assert figures["amp_mv"] == pytest.approx(150.0, rel=3e-3)
+
+
+def test_bias_drift_is_not_amplitude():
+    time, xi, clk, idd = record(rising(0.015))
+    drifting = xi + 0.06e6 * time  # 30 mV over the final window
+    with pytest.raises(MeasureError, match="amplitude of 15(\\.\\d+)? mV is below 20 mV"):
+        measure(time, drifting, clk, idd, stop=STOP, vdd=VDD)
+
+
+def test_stuck_clock_fails():
+    time, xi, clk, idd = record()
+    stuck = VDD * (0.9 + 0.05 * np.sin(2 * np.pi * FREQUENCY * time))
+    with pytest.raises(MeasureError, match="CLK does not toggle"):
+        measure(time, xi, stuck, idd, stop=STOP, vdd=VDD)
+
+
+# FILES
+
+def test_reads_wrdata_layout():
+    time, xi, clk, idd = read_wave(CASES / "short.txt")
+    assert time.tolist() == [0.0, 1e-12, 16e-12, 36e-12]
+    assert xi[-1] == 0.045 and clk[-1] == 0.0432 and idd[-1] == -9e-4
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled.txt", "line 4 is not a row of numbers"),
+    ("wrong_columns.txt", "line 4 has 3 columns"),
+    ("nan.txt", "line 4: v\\(xi\\) is nan"),
+    ("backwards.txt", "line 4: time"),
+])
+def test_bad_file_fails(name, message):
+    with pytest.raises(MeasureError, match=message):
+        read_wave(CASES / name)
+
+
+def test_empty_and_missing_files_fail(tmp_path):
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    header_only = tmp_path / "header.txt"
+    header_only.write_text(" time  v(xi)  v(clk)  i(vdd)\n")
+    for path, message in [(empty, "no data rows"), (header_only, "no data rows"),
+                          (tmp_path / "missing.txt", "cannot read")]:
+        with pytest.raises(MeasureError, match=message):
+            read_wave(path)
+
+
+# COMMAND LINE
+
+def test_command_line_prints_figures(tmp_path):
+    stop = 1.5e-6
+    path = tmp_path / "start.txt"
+    write_wave(path, record(rising(tau=0.1e-6), stop=stop, vdd=1.32, soft_clock=True))
+    result = run("sculpin.measure", path, "--stop", stop, "--vdd", 1.32)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    figures = figures_of(result.stdout)
+    assert list(figures) == NAMES
+    assert figures["startup_us"] == pytest.approx(0.1 * np.log(10), abs=0.003)
+    assert figures["freq_mhz"] == pytest.approx(603.0, abs=603.0 * 5e-6)
+    assert figures["amp_mv"] == pytest.approx(150.0, rel=3e-3)
+    assert figures["duty_pct"] == pytest.approx(50.0, abs=0.2)
+    assert figures["idd_ma"] == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("amplitude, end, message", [
+    (0.010, 1.5e-6, "below 20 mV"),
+    (AMPLITUDE, 1.2e-6, "before the stop time"),
+], ids=["dead", "truncated"])
+def test_command_line_fails_without_figures(tmp_path, amplitude, end, message):
+    path = tmp_path / "start.txt"
+    write_wave(path, record(rising(amplitude, tau=0.1e-6), stop=end))
+    result = run("sculpin.measure", path, "--stop", 1.5e-6, "--vdd", VDD)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("path", [CASES / "garbled.txt", CASES / "wrong_columns.txt", "missing.txt"])
+def test_command_line_rejects_bad_file(path):
+    result = run("sculpin.measure", path, "--stop", STOP, "--vdd", VDD)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+# PUSHING
+
+PUSHING_PPM = 0.12 / 603.06 * 1e6
+
+
+@pytest.mark.parametrize("low, high", [(603.0e6, 603.12e6), (603.12e6, 603.0e6)])
+def test_pushing_of_known_frequencies(low, high):
+    frequencies = [measure(*record(frequency=frequency, vdd=vdd, seed=seed), stop=STOP, vdd=vdd)["freq_mhz"]
+                   for frequency, vdd, seed in ((low, 1.08, 2), (high, 1.32, 3))]
+    assert pushing_ppm(*frequencies) == pytest.approx(PUSHING_PPM, abs=5.0)
+
+
+def test_pushing_command_line(tmp_path):
+    stop = 1.5e-6
+    low, high, dead = tmp_path / "low.txt", tmp_path / "high.txt", tmp_path / "dead.txt"
+    write_wave(low, record(rising(tau=0.1e-6), stop=stop, frequency=603.0e6, vdd=1.08, seed=2))
+    write_wave(high, record(rising(tau=0.1e-6), stop=stop, frequency=603.12e6, vdd=1.32, seed=3))
+    write_wave(dead, record(rising(0.010, tau=0.1e-6), stop=stop, frequency=603.12e6, vdd=1.32, seed=3,
+                            step_range=(50e-12, 100e-12)))
+    arguments = ["--stop", stop, "--vdd-low", 1.08, "--vdd-high", 1.32]
+
+    result = run("sculpin.pushing", low, high, *arguments)
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["ppm"] == pytest.approx(PUSHING_PPM, abs=5.0)
+
+    result = run("sculpin.pushing", low, dead, *arguments)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "below 20 mV" in result.stderr

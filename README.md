@@ -1,0 +1,79 @@
+# sculpin
+
+sculpin is a sustaining-amplifier hard macro for a radio's on-chip frequency reference. It keeps a
+603 MHz CMOS SAW resonator oscillating and squares the swing into a clock. It is built from IHP
+SG13G2 sg13_lv MOS for 1.08 to 1.32 V and -20 to 85 C. The amplifier is a three-stage
+moderate-inversion Pierce: two diode-loaded stages form a preamplifier with a deliberate lag, and a
+third drives the resonator. A cascoded mirror biases the stages from a 50 uA reference, and a pin
+selects the full range (resonator Rx 8.95 kOhm) or the economy range (Rx up to 3 kOhm, less
+current). A self-biased squarer drives CLK into 20 fF.
+
+```
+              IREF   RANGE                              resonator (testbench model)
+                |      |                          +-----[ Rx  Lx  Cx || Cf ]-----+
+          +-----v------v-----+  VBP1..3           |                              |
+          |   sculpin_bias   |-------------+      XI                            XO
+          +------------------+             |      |                              |
+                                  +--------v------v------------------------------v---+
+                                  | sculpin_amp: stage 1 -C- stage 2 -C- stage 3     |
+                                  |   (lag pole at D1)     (fast D2)     (drives XO) |
+                                  +--------------------------------------------------+
+                                                  | XI
+                                        +---------v---------+
+                                        |  sculpin_squarer  |---> CLK (20 fF)
+                                        +-------------------+
+```
+
+| pin | direction | level | use |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | every block |
+| VSS | supply | 0 V | every block |
+| XI | analog | about 0.54 V | resonator port 1, stage 1 gate, squarer input |
+| XO | analog | about 0.51 V | resonator port 2, stage 3 drain |
+| IREF | current in | 50 uA into the pin | reference, sunk by the bias block |
+| RANGE | digital in | CMOS | 1 full range, 0 economy |
+| CLK | digital out | CMOS | clock into 20 fF |
+
+## Results
+
+Every figure below is from the sign-off run of the last CI run (`signoff run signoff/sculpin.toml`,
+schematic transistors with estimated wire loads, no layout yet), at the corner named in the column.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
+(1.32 V, -20 C). A dash means the bench printed no figure, and the reason is on the pending list.
+
+RESULTS_TABLE
+
+Rows that are missed or not built are listed with their reasons in `signoff/pending`, which CI
+prints. The design notes are in `doc/`: the loop analysis (`doc/loop.rst`), the review table
+(`doc/design_review.rst`) and the failures met on the way (`doc/failures.rst`).
+
+## Running it
+
+The project needs the `signoff` command, which is its sign-off: it runs the testbenches in `benches/`
+at every corner and holds each figure to the specification. Only a run that ends in SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that every failure is on the pending list. It also needs ngspice 45,
+the IHP SG13G2 PDK under `PDK_ROOT`, GNU make and Python 3 with numpy, scipy and pytest.
+
+Typical start-up transient of the full range (prints start-up time, frequency, amplitude, duty
+cycle and supply current):
+
+    make start
+
+Tests (pytest on the measurement package, then the whole sign-off run):
+
+    make test
+
+`.ci/run` installs what CI needs, runs `make test`, prints the pending list and the wall time.
+
+## Layout
+
+| path | contents |
+|---|---|
+| spice/ | one subcircuit a block, and the top level `sculpin.sp` |
+| benches/ | testbenches, the resonator model, the Tian probe rig |
+| sculpin/ | measurement package called by the start-up and pushing testbenches |
+| tests/ | pytest cases, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| signoff/ | configuration, the project's copy of the locked limits, the pending list |
+| doc/ | loop analysis and its script, design review, failure notes |
+
+The macro has no logic, so there is no logic testbench, reset test or digital flow.
