@@ -14,11 +14,13 @@ csource nsx xi 10p
 set num_threads=1
 
 * SIGNAL POWER IN RX
-save v(p1) v(xres.m1)
+save v(xi) v(p1) v(xres.m1)
 tran 10p 6u 0 20p
 set signal = $curplot
 let loss = (v(p1) - v(xres.m1))^2/8.95e3
 meas tran power_w avg loss from=5.5u to=6u
+meas tran power_before avg loss from=5u to=5.5u
+meas tran xi_pp pp v(xi) from=5.5u to=6u
 
 * AMPLIFIER NOISE REFERRED TO XI
 * The motional arm is opened and XI is fed through 8.95 kOhm, so the input noise holds the
@@ -37,9 +39,19 @@ let q = 2*pi*603e6*350e-6/8.95e3
 let offset = 1e6
 let spread = 1 + (603e6/(2*q*offset))^2
 let power = {$signal}.power_w
+let change = abs({$signal}.power_before/power - 1)
+let swing = {$signal}.xi_pp
 let pn = 10*log10(input_v2/(2*8.95e3*power)*spread)
-if power > 0
-  echo "pn_1mhz_dbc = $&pn"
+
+* The estimate stands only for a settled oscillation of at least 20 mV on XI, as in start_full.
+if swing > 0.04
+  if change < 0.04
+    echo "pn_1mhz_dbc = $&pn"
+  else
+    echo "no estimate: the oscillation has not settled"
+  end
+else
+  echo "no estimate: the oscillator has not started"
 end
 .endc
 .end

@@ -8,19 +8,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(xi) v(clk) i(vsup)
 
 * LOW SUPPLY
+* Saves are repeated after each reset.
 alterparam vdd=1.08
 reset
-tran 10p 8u 0 20p
+save v(xi) v(clk) i(vsup)
+tran 10p 6u 0 20p
 wrdata wave_low.txt v(xi) v(clk) i(vsup)
 
 * HIGH SUPPLY
 alterparam vdd=1.32
 reset
 save v(xi) v(clk) i(vsup)
-tran 10p 8u 0 20p
+tran 10p 6u 0 20p
 wrdata wave_high.txt v(xi) v(clk) i(vsup)
 .endc
 .end

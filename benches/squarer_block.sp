@@ -1,6 +1,6 @@
 sculpin clock squarer, duty cycle, supply current and XI load
 .include ../spice/sculpin_squarer.sp
-.param xi_amp=100m
+.param xi_amp=30m
 * Scale the source because 3 kOhm into the port capacitance and the block passes only 0.37 of it at 603 MHz.
 .param src_amp={xi_amp * 2.7}
 .option method=gear reltol=1e-4
@@ -114,9 +114,26 @@ if idd < 0
 end
 
 * XI LOAD AT 603 MHZ
-ac lin 1 603meg 603meg
-let yxi = i(vxi) / v(xi)
-let xi_load_ff = imag(yxi) / (2 * pi * 603e6) * 1e15
-print xi_load_ff
+* Take the load from the fundamental of the port current over the last 60 cycles.
+* A small-signal AC run would bias every stage of the chain at its trip point.
+let omega = 2 * pi * 603e6
+let tload = 1u - 60 / 603e6
+let vcos = v(xi) * cos(omega * time)
+let vsin = v(xi) * sin(omega * time)
+let icos = i(vxi) * cos(omega * time)
+let isin = i(vxi) * sin(omega * time)
+let vre = 0
+let vim = 0
+let ire = 0
+let iim = 0
+meas tran vre integ vcos from=$&tload to=1u
+meas tran vim integ vsin from=$&tload to=1u
+meas tran ire integ icos from=$&tload to=1u
+meas tran iim integ isin from=$&tload to=1u
+let vmag2 = vre * vre + vim * vim
+if vmag2 > 0
+  let xi_load_ff = (ire * vim - iim * vre) / vmag2 / omega * 1e15
+  print xi_load_ff
+end
 .endc
 .end

@@ -28,26 +28,29 @@ first transistor-level build of the whole macro, schematic with estimated wire l
        good one, and the window is only about 8.4 dB wide.
      - major
      - loop_full and loop_econ print gain_db at the falling crossing and rise_db at the rising
-       one. The full range is centred at 6.2 dB and -2.0 dB at tt. The corner spread (about
-       -2.1 dB at ss_hot, rise above 0 dB at ff_cold) exceeds the window, so the corner rows stay
-       on the pending list until biasing that holds gm is reviewed.
+       one. The full range is centred at 6.3 dB and -2.0 dB at tt. The corner spread (3.9 dB at
+       ss_hot, rise_db +2.1 dB at ff_cold) exceeds the window, so the corner rows stay on the
+       pending list until biasing that holds gm is reviewed.
      - loop_full and loop_econ at the four corners, recorded in the README results table.
    * - R3
      - A low resistance at XO removes the resonant crossing, and the relaxation mode needs one
        AC-coupling corner far above the other two.
      - blocker
      - No resistor is placed at XO. The XI and G2 corners are near 4 and 3 MHz and G3 is high.
-       XO is 2.8 kOhm at low frequency but only 1.6 kOhm at 603 MHz, through the Cgd and
-       pseudo-resistor feedback of stage 3. This is still open: it slows start-up (see R4).
-     - stability (1 kHz to 20 GHz, both ranges, every corner): lowest margin 6.9 dB. start_full.
+       XO is 2.8 kOhm at low frequency but its real part is only 1.6 kOhm at 603 MHz, through the
+       Cgd and pseudo-resistor feedback of stage 3. The loop model shows that this slows growth.
+       It is still open.
+     - stability (1 kHz to 20 GHz, both ranges, every corner): lowest margin 7.0 dB. start_full.
    * - R4
      - Start-up grows from microvolts and each stage biases up railed, so start-up can exceed
        3 us.
      - major
-     - Economy starts in 1.7 us at tt. The full range needs about 4.1 us at tt, because the
-       pseudo-resistor chain settles in about 0.9 us, during which the seed decays to about 2 uV,
-       and growth is about 4 per us. Shorter pseudo-resistors were tried and made it worse. Still
-       open and on the pending list.
+     - The pseudo-resistor chain took about 0.9 us to settle from a railed start, and the seed
+       decayed to about 2 uV meanwhile. Diode pairs across the stage 1 and stage 2
+       pseudo-resistors now charge the gates at power-up and stay off in oscillation. Economy
+       starts within 2.5 us at every corner. The full range starts in 2.9 us at tt and 2.0 us at
+       ss_hot, but takes 5.1 us at ss_cold and does not start at ff_cold, where the loop is
+       outside its window (R2). Those two stay on the pending list.
      - start_full and start_econ at the four corners, and their XI envelopes.
    * - R5
      - A start-up figure taken from a record that is truncated, still growing or dead.
@@ -80,7 +83,8 @@ first transistor-level build of the whole macro, schematic with estimated wire l
      - major
      - gain_db is printed only when a rising crossing exists and rise_db is below 0 dB, so such a
        sample gives no figure and fails loop_gain_full or loop_gain_mismatch.
-     - loop_full at ff_cold already shows it: rise_db is +1.4 dB and no gain_db is printed.
+     - loop_full at ff_cold shows it: rise_db is +2.1 dB and no gain_db is printed, and the
+       start_full transient at ff_cold does not start.
    * - C2
      - Current-source loads give stage gains of 10 or more, so A12 is far too high for the window
        and no load capacitor gives the gain and the lag together.
@@ -94,7 +98,7 @@ first transistor-level build of the whole macro, schematic with estimated wire l
      - major
      - RANGE also takes the larger stage 1 diode and part of the lag capacitor out, which raises
        A1 by 1.5 times while the lag pole stays near 0.45 GHz. Economy is 12.2 dB at tt and at
-       least 9.4 dB at every corner. The budget line of 14 dB is not reached.
+       least 9.3 dB at every corner. The budget line of 14 dB is not reached.
      - loop_econ at the four corners.
    * - C4
      - With both poles near 1 GHz no gain meets the loop-gain and spurious limits together.
@@ -102,13 +106,13 @@ first transistor-level build of the whole macro, schematic with estimated wire l
      - The poles are split (0.42 and 1.9 GHz in the circuit). An early economy range that raised
        A2 brought the second pole down to 0.8 GHz, and the ring margin fell to -0.6 dB at
        ss_cold. A2 is now fixed.
-     - stability at the four corners (lowest margin 6.9 dB).
+     - stability at the four corners (lowest margin 7.0 dB).
 
 Cases not yet covered
 ---------------------
 
-- Duty cycle under mismatch was not simulated. At ss_cold with 40 mV on XI a 2 mV offset between
-  the first and second squarer inverters moves the duty cycle to 41.6% or 58.2% (squarer bench,
-  hand run with a deliberate offset), and XI swings only about 33 mV at tt.
+- Duty cycle under mismatch was not simulated. The squarer is now AC coupled stage by stage, and a
+  5 mV offset at its only DC-coupled stage moved the duty cycle by less than 0.6 points at 20 mV
+  on XI (squarer_block, hand runs with a deliberate offset in a scratch copy).
 - The crossings of slow and cold, fast and hot at low supply, and passives against transistors have
   not been run for any block.

@@ -72,9 +72,35 @@ Seed lost while the stage biases settle
 ---------------------------------------
 
 The supply ramp leaves about 0.4 mV peak to peak at XI at 0.5 us, but the stage biases settle in
-sequence through their pseudo-resistors (XI by about 0.5 us, then G2 by about 0.9 us). Until then
-the loop is damped and the seed falls to about 2 uV. Growth from there takes about 3 us, so the
-full range settles near 4.2 us at tt. Shorter pseudo-resistors (8 um and 3 um) settled the biases
-twice as fast but loaded D1 and XI, narrowed the crossing gap from 8.1 to 7.4 dB and slowed growth to
-2.2 per us, which was worse overall. This failure is still open (start-up row on the pending list),
-and the start-up benches run for 6 us so that a settled record is measured.
+sequence through their pseudo-resistors (XI by about 0.5 us, then G2 by about 0.9 us). From a railed
+start the long XR1 carries well under a microamp, so XI charges slowly. Until the biases settle the
+loop is damped and the seed fell to about 2 uV, and the full range settled only near 4.1 us at tt.
+Shorter pseudo-resistors (8 um and 3 um) settled twice as fast but loaded D1 and XI, narrowed the
+crossing gap from 8.1 to 7.4 dB and slowed growth to 2.2 per us, which was worse overall.
+
+Fix: a pair of small diode-connected NMOS devices sits across XR1 and across XR2. They conduct only
+while the drain and gate of a stage are more than a threshold apart, which happens at power-up and
+not in steady oscillation. The seed at 1 us rose to about 0.1 mV and the full range settled near
+2.7 us at tt in a hand run of the start_full deck with the first squarer.
+
+Squarer that lost edges at small swing
+--------------------------------------
+
+In the whole macro XI swings only 28 to 37 mV peak. With one self-biased inverter followed by plain
+inverters, the second inverter amplified the offset between the self-bias point and its own trip
+point far more than the 603 MHz signal, because a stage near threshold at ss_cold gives about 6 at
+DC and only 2.2 at 603 MHz. At ss_cold in the economy range CLK lost edges and start_econ gave no
+figure. The squarer now has four AC-coupled self-biased stages, so no DC offset passes from one to
+the next, and the duty cycle stays within 49.7 and 52.2% from 20 to 30 mV at all four corners
+(squarer_block, hand runs).
+
+Squarer ripple on the supply
+----------------------------
+
+With the four-stage squarer the loop gain of the full range rose from 6.1 to 6.7 dB at tt, and the
+spread of rise_db over 30 mismatch samples doubled, with four samples above 0 dB. With 0.01 Ohm in
+place of the 1 Ohm supply resistance of the testbench both came back, so the path was the supply.
+While XI is still microvolts the squarer is linear and its class-A current follows XI with a gain
+of several hundred, and that ripple on VDD reached the amplifier. The class-A stages now run from a
+local rail behind about 300 Ohm and 4 pF, and the spread is back to 0.3 dB (loop_full at tt with
+mismatch, signoff sim).

@@ -99,40 +99,39 @@ larger XO capacitance helps at any resistance.
 The transistor amplifier
 ------------------------
 
-The node table below is from an AC run of the amplifier alone at tt, with the XI gate AC coupled
-from the source so that every stage keeps its own bias, and from the operating point of the same
-run. Resistances are the sums of the conductances on each node; capacitances are taken from the
-pole and the resistance, so they include the next gate with its Miller term, the coupling
-capacitor's bottom plate and the estimated wiring.
+The gains and poles below are from the preamp testbench at tt (`make preamp`), which drives XI
+through a large capacitor so that every stage keeps its own bias. The node resistances are the sums
+of the small-signal conductances on each node, read from the operating point of a hand run of the
+same deck at tt. The capacitances follow from the pole and the resistance, so they include the next
+gate with its Miller term, the coupling capacitor's bottom plate and the estimated wiring.
 
-=================  =================  ==============  ======  ==================
-node               resistance         capacitance     pole    lag at 603 MHz
-=================  =================  ==============  ======  ==================
-D1, full range     1.65 kOhm          about 230 fF    0.42 GHz  54 degrees
-D1, economy        2.5 kOhm           about 140 fF    0.46 GHz  52 degrees
-D2                 0.48 kOhm          about 170 fF    1.9 GHz   16 degrees
-XO                 2.8 kOhm at DC,    0.43 pF         --        --
-                   1.6 kOhm at 603 MHz
-=================  =================  ==============  ======  ==================
+=================  ====================  ==============  ========  ================
+node               resistance            capacitance     pole      lag at 603 MHz
+=================  ====================  ==============  ========  ================
+D1, full range     1.65 kOhm             about 230 fF    0.42 GHz  54 degrees
+D1, economy        2.5 kOhm              about 140 fF    0.45 GHz  52 degrees
+D2                 0.48 kOhm             about 170 fF    1.9 GHz   16 degrees
+XO                 2.8 kOhm at DC        0.43 pF         n/a       n/a
+=================  ====================  ==============  ========  ================
 
-A1 is 7.8 at low frequency (4.1 at 603 MHz) in the full range and 11.7 (6.4) in economy, and A2 is
+A1 is 7.8 at low frequency (4.0 at 603 MHz) in the full range and 11.7 (6.3) in economy, and A2 is
 3.0 (2.6). Note that the stage 1 diodes carry only about 18 uA, so A1 is set as much by the drain
-conductances of M1 and its load as by the diode. The total excess lag is 70 degrees in the full
-range and 68 in economy, at the top of the planned range. XO is below 3 kOhm at 603 MHz because the
-gate of stage 3 follows XO through Cgd and the pseudo-resistor. At low frequency it is set by the
-drain conductances of stage 3.
+conductances of M1 and its load as by the diodes. The total excess lag is 70 degrees in the full
+range and 68 in economy, at the top of the planned range. The real part of the XO admittance at
+603 MHz is 0.64 mS (1.6 kOhm), because the gate of stage 3 follows XO through Cgd and the
+pseudo-resistor. At low frequency XO is set by the drain conductances of stage 3.
 
-The loop benches give, at tt on the schematic with wire loads:
+The loop testbenches give, at tt on the schematic with wire loads (sign-off run of the last CI run,
+`signoff run signoff/sculpin.toml`):
 
-==========  =========  =========  ==============
+==========  =========  =========  ==========
 range       gain_db    rise_db    freq_mhz
-==========  =========  =========  ==============
-full        6.17       -1.95      602.78
-economy     12.2       -7.9       602.77
-==========  =========  =========  ==============
+==========  =========  =========  ==========
+full        6.27       -1.98      602.72
+economy     12.16      -7.79      602.75
+==========  =========  =========  ==========
 
-These are from `signoff sim signoff/sculpin.toml loop_full --corner tt` and the same for loop_econ.
 The full range is centred lower than the plan's 7.2 dB. At 7.6 dB and -1.0 dB the transient grew
-too slowly to settle within the bench, and the gap between the crossings in the circuit is 8.1 dB,
-so 6.2 dB and -2.0 dB is the compromise between the loop-gain row and start-up. The corner results
-of the sign-off run are in the README.
+too slowly to settle within the testbench, and the gap between the crossings in the circuit is
+8.3 dB, so about 6.3 dB and -2.0 dB is the compromise between the loop-gain row and start-up. The
+corner results are in the README.

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Linear model of the sculpin loop: resonator, port loads and a two-pole amplifier."""
 import argparse
 
 import numpy as np

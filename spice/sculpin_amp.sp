@@ -13,12 +13,20 @@ XP1   D1  VBP1 VDD VDD sg13_lv_pmos w=64u l=0.3u ng=32  ; 16 load units, 0.4 mA
 XR1   D1  VDD XI  VSS sg13_lv_nmos w=0.15u l=20u        ; pseudo-resistor, XI corner near 4 MHz
 XCC1  D1  G2  cap_cmim w=20u l=20u                       ; coupling, 0.6 pF against the G2 Miller load
 
+* Diode pairs across XR1 and XR2 charge XI and G2 quickly from a railed power-up and stay off in
+* steady oscillation, where the drain-gate swing is below a threshold. Without them the seed from
+* the supply ramp decays for about 1 us while the biases settle.
+XSU1A D1  D1  XI  VSS sg13_lv_nmos w=0.3u l=0.5u        ; conducts while D1 is far above XI
+XSU1B XI  XI  D1  VSS sg13_lv_nmos w=0.3u l=0.5u
+
 * STAGE 2
 * A low fixed gain keeps the second pole near 1.5 GHz or above, so the ring mode stays 8 dB down.
 XM2   D2  G2  VSS VSS sg13_lv_nmos w=34u l=0.13u ng=8   ; gm near 6.5 mS
 XMD2  D2  D2  VSS VSS sg13_lv_nmos w=7.3u l=0.13u ng=1  ; A2 near 3
 XP2   D2  VBP2 VDD VDD sg13_lv_pmos w=112u l=0.3u ng=56 ; 28 load units, 0.7 mA for a fast D2 node
 XR2   D2  VDD G2  VSS sg13_lv_nmos w=0.15u l=6u         ; pseudo-resistor, G2 corner near 3 MHz
+XSU2A D2  D2  G2  VSS sg13_lv_nmos w=0.3u l=0.5u        ; same for G2
+XSU2B G2  G2  D2  VSS sg13_lv_nmos w=0.3u l=0.5u
 XCC2  D2  G3  cap_cmim w=20u l=20u                       ; coupling to stage 3
 
 * STAGE 3

@@ -1,0 +1,17 @@
+sculpin start-up from the supply ramp, economy range with the full-range resonator, Rx 8.95 kOhm
+.include ../spice/sculpin.sp
+.include resonator.sp
+.param rx=8.95k range_level=0
+.include rig.inc
+.control
+set num_threads=1
+save v(xi) v(clk) i(vsup)
+tran 10p 6u 0 20p
+
+* WAVEFORMS FOR THE MEASUREMENT PACKAGE
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wave.txt v(xi) v(clk) i(vsup)
+.endc
+.end
