@@ -61,8 +61,9 @@ first transistor-level build of the whole macro, schematic with estimated wire l
    * - R6
      - The sign-off run does not fit in CI.
      - blocker
-     - Pushing runs at tt only. Mismatch and the planted fault aim at the AC loop bench. A start-up
-       transient takes about 3 minutes.
+     - Pushing runs at tt only. Mismatch and the planted fault aim at the AC loop testbench. A
+       start-up transient takes about 3 minutes. The whole sign-off run took 1114 s of wall time
+       on 8 cores in the last CI run.
      - The wall time printed by .ci/run, recorded in the README.
    * - R7
      - Stage currents did not buy the planned poles once every node was counted with the next
@@ -74,9 +75,10 @@ first transistor-level build of the whole macro, schematic with estimated wire l
    * - R8
      - Economy with the 8.95 kOhm resonator may run at some corners and not others.
      - minor
-     - The economy range is specified for Rx up to 3 kOhm only. The recorded run of start_econ
-       with 8.95 kOhm at the four corners has not been made yet.
-     - Not built yet, on the pending list.
+     - The economy range is specified for Rx up to 3 kOhm only. With 8.95 kOhm it gave no
+       figure at any corner: XI reached only 18 mV at tt and 17.7 mV at ss_hot in the last 0.5 us,
+       under the 20 mV floor, and it did not start at ss_cold or ff_cold within 6 us.
+     - start_econ_rx9k at the four corners (`make econ-rx9k`, recorded here).
    * - C1
      - A mismatch sample with gain_db 9.5 and rise_db +0.5 cannot oscillate, yet passes the
        mismatch row because no row holds rise_db.
