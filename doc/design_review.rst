@@ -61,7 +61,7 @@ first transistor-level build of the whole macro, schematic with estimated wire l
    * - R6
      - The sign-off run does not fit in CI.
      - blocker
-     - Pushing runs at tt only. Mismatch and the planted fault aim at the AC loop testbench. A
+     - Pushing runs at tt only. Mismatch and the two planted faults aim at the AC loop testbench. A
        start-up transient takes about 3 minutes. The whole sign-off run took 1114 s of wall time
        on 8 cores in the last CI run.
      - The wall time printed by .ci/run, recorded in the README.
@@ -86,7 +86,10 @@ first transistor-level build of the whole macro, schematic with estimated wire l
      - gain_db is printed only when a rising crossing exists and rise_db is below 0 dB, so such a
        sample gives no figure and fails loop_gain_full or loop_gain_mismatch.
      - loop_full at ff_cold shows it: rise_db is +2.1 dB and no gain_db is printed, and the
-       start_full transient at ff_cold does not start.
+       start_full transient at ff_cold does not start. The case is kept as a planted fault of the
+       sign-off configuration: the stage 2 diode with its width's digits swapped reads 10.5 dB at
+       the falling crossing and +1.7 dB at the rising one at ss_cold, and must fail
+       loop_gain_mismatch.
    * - C2
      - Current-source loads give stage gains of 10 or more, so A12 is far too high for the window
        and no load capacitor gives the gain and the lag together.
@@ -115,6 +118,6 @@ Cases not yet covered
 
 - Duty cycle under mismatch was not simulated. The squarer is now AC coupled stage by stage, and a
   5 mV offset at its only DC-coupled stage moved the duty cycle by less than 0.6 points at 20 mV
-  on XI (squarer_block, hand runs with a deliberate offset in a scratch copy).
+  on XI (squarer_block, single runs with a deliberate offset in a scratch copy).
 - The crossings of slow and cold, fast and hot at low supply, and passives against transistors have
   not been run for any block.

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while the first transistor-level build was brought up at typical, with
-its cause and the fix that went in. Figures are from hand runs of the named bench at tt unless a
+its cause and the fix that went in. Figures are from single runs of the named bench at tt unless a
 corner is given.
 
 Relaxation mode near 11 MHz
@@ -81,7 +81,7 @@ crossing gap from 8.1 to 7.4 dB and slowed growth to 2.2 per us, which was worse
 Fix: a pair of small diode-connected NMOS devices sits across XR1 and across XR2. They conduct only
 while the drain and gate of a stage are more than a threshold apart, which happens at power-up and
 not in steady oscillation. The seed at 1 us rose to about 0.1 mV and the full range settled near
-2.7 us at tt in a hand run of the start_full deck with the first squarer.
+2.7 us at tt in a single run of the start_full deck with the first squarer.
 
 Squarer that lost edges at small swing
 --------------------------------------
@@ -92,7 +92,7 @@ point far more than the 603 MHz signal, because a stage near threshold at ss_col
 DC and only 2.2 at 603 MHz. At ss_cold in the economy range CLK lost edges and start_econ gave no
 figure. The squarer now has four AC-coupled self-biased stages, so no DC offset passes from one to
 the next, and the duty cycle stays within 49.7 and 52.2% from 20 to 30 mV at all four corners
-(squarer_block, hand runs).
+(squarer_block, single runs).
 
 Squarer ripple on the supply
 ----------------------------

@@ -101,7 +101,7 @@ The transistor amplifier
 
 The gains and poles below are from the preamp testbench at tt (`make preamp`), which drives XI
 through a large capacitor so that every stage keeps its own bias. The node resistances are the sums
-of the small-signal conductances on each node, read from the operating point of a hand run of the
+of the small-signal conductances on each node, read from the operating point of a single run of the
 same deck at tt. The capacitances follow from the pole and the resistance, so they include the next
 gate with its Miller term, the coupling capacitor's bottom plate and the estimated wiring.
 

@@ -100,4 +100,9 @@ Tests (pytest on the measurement package, then the whole sign-off run):
 | signoff/ | configuration, the project's copy of the locked limits, the pending list |
 | doc/ | loop analysis and its script, design review, failure notes |
 
+Sign-off also plants two circuit faults, each a patch applied to a copy of the project: the
+stage 1 full-range diode ten times too wide (too little loop gain), and the stage 2 diode with its
+width's digits swapped (too much gain: the rising crossing goes above 0 dB while the falling one
+reads high). Both must fail loop_gain_mismatch.
+
 The macro has no logic, so there is no logic testbench, reset test or digital flow.
