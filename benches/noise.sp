@@ -15,12 +15,12 @@ set num_threads=1
 
 * SIGNAL POWER IN RX
 save v(xi) v(p1) v(xres.m1)
-tran 10p 6u 0 20p
+tran 10p 4.5u 0 25p
 set signal = $curplot
 let loss = (v(p1) - v(xres.m1))^2/8.95e3
-meas tran power_w avg loss from=5.5u to=6u
-meas tran power_before avg loss from=5u to=5.5u
-meas tran xi_pp pp v(xi) from=5.5u to=6u
+meas tran power_w avg loss from=4u to=4.5u
+meas tran power_before avg loss from=3.5u to=4u
+meas tran xi_pp pp v(xi) from=4u to=4.5u
 
 * AMPLIFIER NOISE REFERRED TO XI
 * The motional arm is opened and XI is fed through 8.95 kOhm, so the input noise holds the

@@ -57,13 +57,18 @@ first transistor-level build of the whole macro, schematic with estimated wire l
      - major
      - The measurement package prints no figure unless the record reaches the stop time, the last
        two 0.5 us envelope means agree within 2% and the amplitude is at least 20 mV.
-     - pytest cases for a truncated, a still-growing and a dead record, each of which must fail.
+       Pushing measures each supply's part of its record the same way, in 0.2 us windows, and
+       also needs the CLK frequency of the last two windows to agree within 10 ppm.
+     - pytest cases for a truncated, a still-growing and a dead record, each of which must fail,
+       and for a frequency still moving after the supply step.
    * - R6
      - The sign-off run does not fit in CI.
      - blocker
-     - Pushing runs at tt only. Mismatch and the two planted faults aim at the AC loop testbench. A
-       start-up transient takes about 3 minutes. The whole sign-off run took 1114 s of wall time
-       on 8 cores in the last CI run.
+     - Pushing runs at tt only, as one record with a supply step in place of two start-ups.
+       Mismatch and the two planted faults aim at the AC loop testbench. The transient benches run
+       4.5 us records with trapezoidal integration and a 25 ps step: a start-up record at tt took
+       4.0 minutes and the pushing record 4.2 minutes, two runs at a time (signoff sim,
+       2026-12-25). The whole run's wall time is printed by .ci/run and recorded in the README.
      - The wall time printed by .ci/run, recorded in the README.
    * - R7
      - Stage currents did not buy the planned poles once every node was counted with the next
@@ -77,7 +82,8 @@ first transistor-level build of the whole macro, schematic with estimated wire l
      - minor
      - The economy range is specified for Rx up to 3 kOhm only. With 8.95 kOhm it gave no
        figure at any corner: XI reached only 18 mV at tt and 17.7 mV at ss_hot in the last 0.5 us,
-       under the 20 mV floor, and it did not start at ss_cold or ff_cold within 6 us.
+       under the 20 mV floor, and it did not start at ss_cold or ff_cold within 6 us (6 us records
+       with gear integration, before the transient benches were shortened to 4.5 us).
      - start_econ_rx9k at the four corners (`make econ-rx9k`, recorded here).
    * - C1
      - A mismatch sample with gain_db 9.5 and rise_db +0.5 cannot oscillate, yet passes the

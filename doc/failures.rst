@@ -104,3 +104,23 @@ While XI is still microvolts the squarer is linear and its class-A current follo
 of several hundred, and that ripple on VDD reached the amplifier. The class-A stages now run from a
 local rail behind about 300 Ohm and 4 pF, and the spread is back to 0.3 dB (loop_full at tt with
 mismatch, signoff sim).
+
+Sign-off runs over their time-out
+---------------------------------
+
+The CI run of commit 398a19a on 2026-12-25 failed: every transient at tt (start_full, start_econ,
+noise) had not finished after its 10 minute time-out, nor pushing after 15 minutes, so function_tt
+had no figure. The benches then ran 6 us records with gear integration at reltol 1e-4, and pushing
+ran two such records one after the other. On the machine of that day a 6 us record at tt took over
+10 minutes even alone (an earlier CI run of the same netlists had finished in 1114 s). In the
+first 1.5 us at tt gear needed 3.3 Newton iterations a point and rejected 8764 points, where
+ss_cold needed 2.5 and rejected 28.
+
+Fix: trapezoidal integration at ngspice's default reltol with a 25 ps step, 4.5 us records, and
+pushing as one record with a step of the supply from 1.08 to 1.32 V at 3.5 us, measured 0.5 us
+after the step, in place of two start-ups. A start-up record at tt then took 4.0 minutes and the
+pushing record 4.2 minutes, two runs at a time (signoff sim). Gear had also been the less accurate
+method: against a 12 ps trapezoidal run it read the start-up 6% slow and the frequency 1300 to
+1600 ppm low, where trapezoidal at 25 ps reads them 1.5% and 570 ppm low. The full range at
+ss_cold, which took 5.1 us to start in a 6 us record, gives no settled figure within 4.5 us; its
+start-up was already over the 3 us limit and on the pending list.

@@ -204,8 +204,8 @@ def clock_figures(time, clock, vdd):
 
 # MEASUREMENT
 
-def measure(time, xi, clk, idd, stop, vdd, window=WINDOW):
-    """Figures of one start-up record, in printed units; raises MeasureError on an invalid record."""
+def _settled(time, xi, clk, idd, stop, vdd, window):
+    """Checks and figures of the settled end of a record; also returns the XI envelope."""
     time, xi, clk, idd = (np.asarray(values, dtype=float) for values in (time, xi, clk, idd))
     check_samples(time, (xi, clk, idd))
     if not (stop > 0 and vdd > 0 and window > 0):
@@ -244,20 +244,33 @@ def measure(time, xi, clk, idd, stop, vdd, window=WINDOW):
     if abs(change) > SETTLE_TOLERANCE:
         raise MeasureError(f"XI envelope has not settled, its last two {window * 1e6:g} us means "
                            f"differ by {change * 100:+.2f}%")
-    startup = startup_time(envelope_time, envelope_value, final)
 
     # clock and supply
     final_raw = time >= end - window
     frequency, duty = clock_figures(time[final_raw], clk[final_raw], vdd)
     current = -float(np.mean(idd_grid[final_grid]))
 
-    return {
-        "startup_us": float(startup) * 1e6,
+    figures = {
         "freq_mhz": float(frequency) * 1e-6,
         "amp_mv": final * 1e3,
         "duty_pct": float(duty) * 100,
         "idd_ma": current * 1e3,
     }
+    return figures, envelope_time, envelope_value
+
+
+def steady(time, xi, clk, idd, stop, vdd, window=WINDOW):
+    """Figures of a record whose oscillation is settled at its end, with no start-up in it
+    (the part of a record after a supply step); raises MeasureError on an invalid record."""
+    figures, _, _ = _settled(time, xi, clk, idd, stop, vdd, window)
+    return figures
+
+
+def measure(time, xi, clk, idd, stop, vdd, window=WINDOW):
+    """Figures of one start-up record, in printed units; raises MeasureError on an invalid record."""
+    figures, envelope_time, envelope_value = _settled(time, xi, clk, idd, stop, vdd, window)
+    startup = startup_time(envelope_time, envelope_value, figures["amp_mv"] * 1e-3)
+    return {"startup_us": float(startup) * 1e6, **figures}
 
 
 # COMMAND LINE

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from sculpin.measure import MeasureError, measure, read_wave
-from sculpin.pushing import pushing_ppm
+from sculpin.pushing import pushing, pushing_ppm
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -245,29 +245,64 @@ def test_command_line_rejects_bad_file(path):
 # PUSHING
 
 PUSHING_PPM = 0.12 / 603.06 * 1e6
+STEP, SETTLE, PUSH_STOP = 1.5e-6, 0.5e-6, 2.5e-6
+
+
+def stepped(low=603.0e6, high=603.12e6, drift=0.0, amplitude=AMPLITUDE, seed=4):
+    """Start-up at 1.08 V, a 50 ns step to 1.32 V at STEP; drift in Hz/s after the step."""
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(6e-12, 20e-12, int(PUSH_STOP / 6e-12) + 1)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = np.append(time[time < PUSH_STOP], PUSH_STOP)
+    after = np.clip((time - STEP) / 50e-9, 0, 1)
+    frequency = low + (high - low) * after + drift * np.maximum(time - STEP, 0)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))))
+    vdd = 1.08 + 0.24 * after
+    xi = BIAS * (1 - np.exp(-time / 50e-9)) + rising(amplitude, tau=0.1e-6)(time) * np.sin(phase)
+    clk = 0.5 * vdd * (1 + np.tanh(np.sin(phase) / 0.05))
+    idd = -(CURRENT + 0.4e-3 * np.sin(phase + 0.3))
+    return time, xi, clk, idd
 
 
 @pytest.mark.parametrize("low, high", [(603.0e6, 603.12e6), (603.12e6, 603.0e6)])
 def test_pushing_of_known_frequencies(low, high):
-    frequencies = [measure(*record(frequency=frequency, vdd=vdd, seed=seed), stop=STOP, vdd=vdd)["freq_mhz"]
-                   for frequency, vdd, seed in ((low, 1.08, 2), (high, 1.32, 3))]
-    assert pushing_ppm(*frequencies) == pytest.approx(PUSHING_PPM, abs=5.0)
+    found_low, found_high, ppm = pushing(*stepped(low, high), step=STEP, settle=SETTLE, stop=PUSH_STOP,
+                                         vdd_low=1.08, vdd_high=1.32)
+    assert found_low == pytest.approx(low, rel=2e-6)
+    assert found_high == pytest.approx(high, rel=2e-6)
+    assert ppm == pytest.approx(PUSHING_PPM, abs=4.0)
+    assert pushing_ppm(low, high) == pytest.approx(PUSHING_PPM, rel=1e-9)
+
+
+def test_pushing_fails_while_frequency_moves():
+    # 100 ppm/us at 603 MHz: the last two 0.2 us windows differ by 20 ppm
+    with pytest.raises(MeasureError, match="frequency has not settled"):
+        pushing(*stepped(drift=603e6 * 100e-6 / 1e-6), step=STEP, settle=SETTLE, stop=PUSH_STOP,
+                vdd_low=1.08, vdd_high=1.32)
+
+
+def test_pushing_fails_when_the_step_comes_before_settling():
+    with pytest.raises(MeasureError, match="not settled"):
+        pushing(*stepped(), step=0.6e-6, settle=SETTLE, stop=PUSH_STOP, vdd_low=1.08, vdd_high=1.32)
 
 
 def test_pushing_command_line(tmp_path):
-    stop = 1.5e-6
-    low, high, dead = tmp_path / "low.txt", tmp_path / "high.txt", tmp_path / "dead.txt"
-    write_wave(low, record(rising(tau=0.1e-6), stop=stop, frequency=603.0e6, vdd=1.08, seed=2))
-    write_wave(high, record(rising(tau=0.1e-6), stop=stop, frequency=603.12e6, vdd=1.32, seed=3))
-    write_wave(dead, record(rising(0.010, tau=0.1e-6), stop=stop, frequency=603.12e6, vdd=1.32, seed=3,
-                            step_range=(50e-12, 100e-12)))
-    arguments = ["--stop", stop, "--vdd-low", 1.08, "--vdd-high", 1.32]
+    good, dead = tmp_path / "good.txt", tmp_path / "dead.txt"
+    write_wave(good, stepped())
+    write_wave(dead, stepped(amplitude=0.010))
+    arguments = ["--step", STEP, "--settle", SETTLE, "--stop", PUSH_STOP, "--vdd-low", 1.08, "--vdd-high", 1.32]
 
-    result = run("sculpin.pushing", low, high, *arguments)
+    result = run("sculpin.pushing", good, *arguments)
     assert result.returncode == 0, result.stderr
-    assert figures_of(result.stdout)["ppm"] == pytest.approx(PUSHING_PPM, abs=5.0)
+    figures = figures_of(result.stdout)
+    assert list(figures) == ["freq_low_mhz", "freq_high_mhz", "ppm"]
+    assert figures["ppm"] == pytest.approx(PUSHING_PPM, abs=4.0)
 
-    result = run("sculpin.pushing", low, dead, *arguments)
+    result = run("sculpin.pushing", dead, *arguments)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "below 20 mV" in result.stderr
+
+    result = run("sculpin.pushing", good, *arguments[:-2], "--vdd-high", 1.32, "--stop", 3e-6)
+    assert result.returncode != 0
+    assert "before the stop time" in result.stderr
