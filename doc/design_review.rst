@@ -68,7 +68,8 @@ first transistor-level build of the whole macro, schematic with estimated wire l
        Mismatch and the two planted faults aim at the AC loop testbench. The transient benches run
        4.5 us records with trapezoidal integration and a 25 ps step: a start-up record at tt took
        4.0 minutes and the pushing record 4.2 minutes, two runs at a time (signoff sim,
-       2026-12-25). The whole run's wall time is printed by .ci/run and recorded in the README.
+       2026-12-25). The CI run of commit 72edb93 took 656 s of wall time on 8 cores, every
+       transient run between 3.7 and 5.7 minutes (run.log times of that run).
      - The wall time printed by .ci/run, recorded in the README.
    * - R7
      - Stage currents did not buy the planned poles once every node was counted with the next

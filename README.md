@@ -36,10 +36,11 @@ current). A self-biased squarer drives CLK into 20 fF.
 
 ## Results
 
-Every figure below is from the sign-off run of the last CI run (`signoff run signoff/sculpin.toml`,
-schematic transistors with estimated wire loads, no layout yet), at the corner named in the column.
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold
-(1.32 V, -20 C). A dash means the bench printed no figure, and the reason is on the pending list.
+Every figure below is from the sign-off run of the last CI run (`signoff run signoff/sculpin.toml`
+in `.ci/run` on a clean clone of commit 72edb93, 2026-12-25; schematic transistors with estimated
+wire loads, no layout yet), at the corner named in the column. The corners are tt (1.2 V, 27 C),
+ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). A dash means the bench
+printed no figure, and the reason is on the pending list.
 
 | figure | testbench | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
@@ -49,23 +50,26 @@ The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C)
 | economy, rise_db | loop_econ | -7.79 dB | -6.72 dB | -9.67 dB | -5.65 dB | below 0 dB to grow |
 | least gain_db over 30 mismatch seeds | loop_full | | 6.23 dB | | | at least 3 dB |
 | spurious-mode margin, full / economy | stability | 8.95 / 8.68 dB | 7.49 / 7.01 dB | 9.61 / 9.27 dB | 8.54 / 8.10 dB | at least 6 dB |
-| start-up, full range | start_full | 2.87 us | 5.11 us | 2.01 us | - | at most 3 us |
-| start-up, economy | start_econ | 1.23 us | 2.44 us | 1.61 us | 1.76 us | at most 3 us |
-| frequency, full range | start_full | 602.04 MHz | 601.74 MHz | 601.39 MHz | - | 600 to 606 MHz |
-| frequency, economy | start_econ | 601.97 MHz | 601.85 MHz | 601.77 MHz | 602.17 MHz | 600 to 606 MHz |
-| XI amplitude (peak), full / economy | start_full, start_econ | 32.1 / 33.2 mV | 27.8 / 25.9 mV | 27.8 / 30.0 mV | - / 35.3 mV | at least 20 mV to count |
-| CLK duty cycle, full range | start_full | 50.54% | 52.15% | 49.92% | - | 45 to 55% |
-| CLK duty cycle, economy | start_econ | 50.44% | 51.95% | 50.00% | 49.97% | 45 to 55% |
+| start-up, full range | start_full | 2.68 us | - | 1.92 us | - | at most 3 us |
+| start-up, economy | start_econ | 1.22 us | 2.34 us | 1.57 us | 1.72 us | at most 3 us |
+| frequency, full range | start_full | 602.48 MHz | - | 601.86 MHz | - | 600 to 606 MHz |
+| frequency, economy | start_econ | 602.44 MHz | 602.47 MHz | 602.26 MHz | 602.65 MHz | 600 to 606 MHz |
+| XI amplitude (peak), full / economy | start_full, start_econ | 32.7 / 34.7 mV | - / 28.0 mV | 28.3 / 31.3 mV | - / 37.1 mV | at least 20 mV to count |
+| CLK duty cycle, full range | start_full | 50.53% | - | 49.91% | - | 45 to 55% |
+| CLK duty cycle, economy | start_econ | 50.43% | 52.11% | 50.00% | 49.98% | 45 to 55% |
 | supply current, full range | start_full | 2.08 mA | | | | at most 3.2 mA at tt |
 | supply current, economy | start_econ | 1.76 mA | | | | at most 2.0 mA at tt |
-| pushing, 1.08 to 1.32 V (stretch) | pushing | 392 ppm | | | | at most 300 ppm |
-| phase noise at 1 MHz, Leeson estimate (stretch) | noise | -130.6 dBc/Hz | -129.9 dBc/Hz | -127.0 dBc/Hz | - | at most -110 dBc/Hz |
+| pushing, 1.08 to 1.32 V (stretch) | pushing | 377 ppm | | | | at most 300 ppm |
+| phase noise at 1 MHz, Leeson estimate (stretch) | noise | -130.8 dBc/Hz | - | -127.2 dBc/Hz | - | at most -110 dBc/Hz |
 
 The full range is outside its growth window at ff_cold (rise_db above 0 dB), so the start-up, noise
 and loop testbenches give no figure there, and at ss_hot its loop gain is under 6 dB although it
-still starts. The corner spread of the full range is wider than its crossing window, which is the
-open problem of this design (see the loop analysis note). The run took 1114 s of wall time on
-8 cores, with other simulations sharing the machine.
+still starts. At ss_cold the full range has not started by the end of the 4.5 us record (XI is
+10.6 mV): the seed left by the supply ramp decays to about 1 uV and grows only from about 2.5 us
+(XI envelope of that record). The corner spread of the full range is wider than its crossing
+window, which is the open problem of this design (see the loop analysis note). The transient
+frequencies read about 570 ppm low against a run at a finer time step (see the failure notes). The
+whole CI run took 656 s of wall time on 8 cores.
 
 Rows that are missed or not built are listed with their reasons in `signoff/pending`, which CI
 prints. The design notes are in `doc/`: the loop analysis (`doc/loop.rst`), the review table
