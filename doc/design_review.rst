@@ -120,6 +120,21 @@ first transistor-level build of the whole macro, schematic with estimated wire l
        ss_cold. A2 is now fixed.
      - stability at the four corners (lowest margin 7.0 dB).
 
+Budget lines not kept
+---------------------
+
+The plan's budget table is a set of design targets, not limits. Where the circuit departs from it:
+
+- Stage 2 runs at 0.7 mA, not 0.5 mA, to keep the D2 node fast (sizing comment in the amplifier
+  netlist; the second pole sits near 1.9 GHz in the loop analysis note's node table).
+- The full range sits at 6.27 dB and -1.98 dB at tt, not 7.2 and -1.2 dB, since growth was too slow
+  near the top of the window (failure notes). The economy range reads 12.2 dB, not 14 dB (C3).
+- Supply current at tt is 2.08 mA in the full range and 1.76 mA in economy, against design targets
+  of 2.0 and 1.6 mA and limits of 3.2 and 2.0 mA (start_full and start_econ, CI run of commit
+  72edb93).
+- The worst start-up is 2.34 us in economy (ss_cold), inside the 2.4 us line, but the full range
+  does not start within the record at ss_cold or ff_cold (pending list).
+
 Cases not yet covered
 ---------------------
 
