@@ -184,28 +184,37 @@ def crossings(time, signal, level, band):
     return np.array(rising), np.array(falling)
 
 
-def clock_figures(time, clock, vdd):
-    """Mean frequency (Hz) and duty cycle (fraction) over whole CLK cycles, threshold VDD/2."""
+def clock_edges(time, clock, vdd):
+    """Rising edges and the falling edges between them over whole CLK cycles, threshold VDD/2;
+    raises MeasureError unless CLK toggles through the whole span with alternating edges."""
     level = 0.5 * vdd
     rising, falling = crossings(time, clock, level, CLOCK_BAND * vdd)
     if rising.size < 2:
         raise MeasureError(f"CLK does not toggle through VDD/2 ({level:.4g} V) in the final window")
-    span = rising[-1] - rising[0]
-    period = span / (rising.size - 1)
+    period = (rising[-1] - rising[0]) / (rising.size - 1)
     if rising[0] - time[0] > 2 * period or time[-1] - rising[-1] > 2 * period:
         raise MeasureError("CLK stops toggling inside the final window")
 
     inner = falling[(falling > rising[0]) & (falling < rising[-1])]
     if inner.size != rising.size - 1:
         raise MeasureError("CLK rising and falling edges do not alternate")
-    high = np.sum(inner - rising[:-1])
+    return rising, inner
+
+
+def clock_figures(time, clock, vdd):
+    """Mean frequency (Hz) and duty cycle (fraction) over whole CLK cycles, threshold VDD/2."""
+    rising, falling = clock_edges(time, clock, vdd)
+    span = rising[-1] - rising[0]
+    period = span / (rising.size - 1)
+    high = np.sum(falling - rising[:-1])
     return 1.0 / period, high / span
 
 
 # MEASUREMENT
 
 def _settled(time, xi, clk, idd, stop, vdd, window):
-    """Checks and figures of the settled end of a record; also returns the XI envelope."""
+    """Checks and figures of the settled end of a record; also returns the XI envelope and its
+    final mean in V."""
     time, xi, clk, idd = (np.asarray(values, dtype=float) for values in (time, xi, clk, idd))
     check_samples(time, (xi, clk, idd))
     if not (stop > 0 and vdd > 0 and window > 0):
@@ -256,20 +265,20 @@ def _settled(time, xi, clk, idd, stop, vdd, window):
         "duty_pct": float(duty) * 100,
         "idd_ma": current * 1e3,
     }
-    return figures, envelope_time, envelope_value
+    return figures, envelope_time, envelope_value, final
 
 
 def steady(time, xi, clk, idd, stop, vdd, window=WINDOW):
     """Figures of a record whose oscillation is settled at its end, with no start-up in it
     (the part of a record after a supply step); raises MeasureError on an invalid record."""
-    figures, _, _ = _settled(time, xi, clk, idd, stop, vdd, window)
+    figures, _, _, _ = _settled(time, xi, clk, idd, stop, vdd, window)
     return figures
 
 
 def measure(time, xi, clk, idd, stop, vdd, window=WINDOW):
     """Figures of one start-up record, in printed units; raises MeasureError on an invalid record."""
-    figures, envelope_time, envelope_value = _settled(time, xi, clk, idd, stop, vdd, window)
-    startup = startup_time(envelope_time, envelope_value, figures["amp_mv"] * 1e-3)
+    figures, envelope_time, envelope_value, final = _settled(time, xi, clk, idd, stop, vdd, window)
+    startup = startup_time(envelope_time, envelope_value, final)
     return {"startup_us": float(startup) * 1e6, **figures}
 
 

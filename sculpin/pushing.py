@@ -1,15 +1,9 @@
-"""Frequency pushing from one record that starts at the low supply and steps to the high one.
-
-The record starts from the supply ramp at the low supply, which must settle before the step, and
-ends at the high supply, whose part is measured from a settling time after the step. Each part
-must hold a settled XI envelope and a CLK frequency that agrees between its last two windows.
-"""
 import argparse
 import sys
 
 import numpy as np
 
-from sculpin.measure import CLOCK_BAND, MeasureError, clock_figures, crossings, measure, read_wave, steady
+from sculpin.measure import STOP_TOLERANCE, MeasureError, clock_edges, measure, read_wave, steady
 
 WINDOW = 0.2e-6  # s, each part's last two windows, which fit in the 0.5 us after settling
 FREQUENCY_SETTLE = 10e-6  # largest frequency change between the last two windows, fraction
@@ -23,8 +17,7 @@ def pushing_ppm(low, high):
 def fitted_frequency(time, clk, vdd):
     """CLK frequency from a straight-line fit of the rising crossing times against their count,
     which averages the interpolation error of each edge instead of taking the first and last."""
-    clock_figures(time, clk, vdd)  # the same checks on toggling and alternating edges
-    rising, _ = crossings(time, clk, 0.5 * vdd, CLOCK_BAND * vdd)
+    rising, _ = clock_edges(time, clk, vdd)
     period = np.polyfit(np.arange(rising.size), rising, 1)[0]
     return 1.0 / period
 
@@ -44,11 +37,16 @@ def settled_frequency(time, clk, vdd, window):
 
 
 def pushing(time, xi, clk, idd, step, settle, stop, vdd_low, vdd_high, window=WINDOW):
-    """Frequencies (Hz) before the supply step and after it, and the pushing in ppm."""
+    """Frequencies (Hz) before the supply step and after it, and the pushing in ppm.
+
+    The record starts from the supply ramp at the low supply and must settle before the step. The
+    high supply's part is measured from the settling time after the step. Each part needs a settled
+    XI envelope and a CLK frequency that agrees between its last two windows."""
     time, xi, clk, idd = (np.asarray(values, dtype=float) for values in (time, xi, clk, idd))
     if not (0 < step < step + settle < stop):
         raise MeasureError("the step, the settling time and the stop time must increase")
-    if time[-1] < stop * (1 - 1e-3):
+    # A record cut before the step would otherwise be reported against the step time.
+    if time[-1] < stop * (1 - STOP_TOLERANCE):
         raise MeasureError(f"record ends at {time[-1] * 1e6:.4f} us, before the stop time {stop * 1e6:.4f} us")
 
     low = time < step

@@ -34,15 +34,14 @@ def piecewise(points):
     return lambda time: np.interp(time, times, values)
 
 
-def record(envelope=None, stop=STOP, frequency=FREQUENCY, duty=0.5, vdd=VDD, soft_clock=False, seed=1,
-           step_range=(6e-12, 20e-12)):
+def time_axis(stop, step_range=(6e-12, 20e-12), seed=1):
     generator = np.random.default_rng(seed)
     steps = generator.uniform(*step_range, int(stop / step_range[0]) + 1)
     time = np.concatenate(([0.0], np.cumsum(steps)))
-    time = np.append(time[time < stop], stop)
+    return np.append(time[time < stop], stop)
 
-    phase = 2 * np.pi * frequency * time
-    envelope = envelope or rising()
+
+def waves(time, phase, envelope, vdd, duty=0.5, soft_clock=False):
     xi = BIAS * (1 - np.exp(-time / 50e-9)) + envelope(time) * np.sin(phase)
     if soft_clock:
         clk = 0.5 * vdd * (1 + 0.9 * np.sin(phase))
@@ -50,6 +49,12 @@ def record(envelope=None, stop=STOP, frequency=FREQUENCY, duty=0.5, vdd=VDD, sof
         clk = 0.5 * vdd * (1 + np.tanh((np.sin(phase) - np.cos(np.pi * duty)) / 0.05))
     idd = -(CURRENT + 0.4e-3 * np.sin(phase + 0.3))
     return time, xi, clk, idd
+
+
+def record(envelope=None, stop=STOP, frequency=FREQUENCY, duty=0.5, vdd=VDD, soft_clock=False, seed=1,
+           step_range=(6e-12, 20e-12)):
+    time = time_axis(stop, step_range, seed)
+    return waves(time, 2 * np.pi * frequency * time, envelope or rising(), vdd, duty, soft_clock)
 
 
 def write_wave(path, columns):
@@ -250,18 +255,11 @@ STEP, SETTLE, PUSH_STOP = 1.5e-6, 0.5e-6, 2.5e-6
 
 def stepped(low=603.0e6, high=603.12e6, drift=0.0, amplitude=AMPLITUDE, seed=4):
     """Start-up at 1.08 V, a 50 ns step to 1.32 V at STEP; drift in Hz/s after the step."""
-    generator = np.random.default_rng(seed)
-    steps = generator.uniform(6e-12, 20e-12, int(PUSH_STOP / 6e-12) + 1)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    time = np.append(time[time < PUSH_STOP], PUSH_STOP)
+    time = time_axis(PUSH_STOP, seed=seed)
     after = np.clip((time - STEP) / 50e-9, 0, 1)
     frequency = low + (high - low) * after + drift * np.maximum(time - STEP, 0)
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))))
-    vdd = 1.08 + 0.24 * after
-    xi = BIAS * (1 - np.exp(-time / 50e-9)) + rising(amplitude, tau=0.1e-6)(time) * np.sin(phase)
-    clk = 0.5 * vdd * (1 + np.tanh(np.sin(phase) / 0.05))
-    idd = -(CURRENT + 0.4e-3 * np.sin(phase + 0.3))
-    return time, xi, clk, idd
+    return waves(time, phase, rising(amplitude, tau=0.1e-6), 1.08 + 0.24 * after)
 
 
 @pytest.mark.parametrize("low, high", [(603.0e6, 603.12e6), (603.12e6, 603.0e6)])
