@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, and a second set of
 cases came from another reading of the plan and the specification. Each finding below has its
 failing case, its severity, what was done and the bench or run that covers it. Status is at the
-first transistor-level build of the whole macro, schematic with estimated wire loads.
+first transistor-level build of the whole macro, on the schematic netlist with estimated wire
+loads. Corner figures are from the sign-off run of the CI run of commit 72edb93 (2026-12-25), and
+gains, poles and node resistances from the preamp testbench at tt, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -46,11 +48,12 @@ first transistor-level build of the whole macro, schematic with estimated wire l
        3 us.
      - major
      - The pseudo-resistor chain took about 0.9 us to settle from a railed start, and the seed
-       decayed to about 2 uV meanwhile. Diode pairs across the stage 1 and stage 2
-       pseudo-resistors now charge the gates at power-up and stay off in oscillation. Economy
-       starts within 2.5 us at every corner. The full range starts in 2.9 us at tt and 2.0 us at
-       ss_hot, but takes 5.1 us at ss_cold and does not start at ff_cold, where the loop is
-       outside its window (R2). Those two stay on the pending list.
+       decayed to about 2 uV meanwhile (single runs of start_full at tt). Diode pairs across the
+       stage 1 and stage 2 pseudo-resistors now charge the gates at power-up and stay off in
+       oscillation. Economy starts within 2.34 us at every corner. The full range starts in
+       2.68 us at tt and 1.92 us at ss_hot. At ss_cold its seed still decays to about 1 uV and
+       grows only from about 2.5 us, so it has not started by the end of the 4.5 us record, and
+       at ff_cold the loop is outside its window (R2). Those two stay on the pending list.
      - start_full and start_econ at the four corners, and their XI envelopes.
    * - R5
      - A start-up figure taken from a record that is truncated, still growing or dead.
@@ -95,8 +98,8 @@ first transistor-level build of the whole macro, schematic with estimated wire l
      - loop_full at ff_cold shows it: rise_db is +2.1 dB and no gain_db is printed, and the
        start_full transient at ff_cold does not start. The case is kept as a planted fault of the
        sign-off configuration: the stage 2 diode with its width's digits swapped reads 10.5 dB at
-       the falling crossing and +1.7 dB at the rising one at ss_cold, and must fail
-       loop_gain_mismatch.
+       the falling crossing and +1.7 dB at the rising one at ss_cold (a single loop_full run of
+       the patched copy), and must fail loop_gain_mismatch, which it does in the CI run.
    * - C2
      - Current-source loads give stage gains of 10 or more, so A12 is far too high for the window
        and no load capacitor gives the gain and the lag together.
@@ -117,7 +120,7 @@ first transistor-level build of the whole macro, schematic with estimated wire l
      - major
      - The poles are split (0.42 and 1.9 GHz in the circuit). An early economy range that raised
        A2 brought the second pole down to 0.8 GHz, and the ring margin fell to -0.6 dB at
-       ss_cold. A2 is now fixed.
+       ss_cold (stability on that earlier build). A2 is now fixed.
      - stability at the four corners (lowest margin 7.0 dB).
 
 Budget lines not kept

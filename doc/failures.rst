@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the first transistor-level build was brought up at typical, with
-its cause and the fix that went in. Figures are from single runs of the named bench at tt unless a
-corner is given.
+its cause and the fix that went in. Figures are from single runs of the named bench at tt on the
+schematic netlist unless another corner or run is given.
 
 Relaxation mode near 11 MHz
 ---------------------------

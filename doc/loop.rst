@@ -99,10 +99,10 @@ larger XO capacitance helps at any resistance.
 The transistor amplifier
 ------------------------
 
-The gains and poles below are from the preamp testbench at tt (`make preamp`), which drives XI
-through a large capacitor so that every stage keeps its own bias. The node resistances are the sums
-of the small-signal conductances on each node, read from the operating point of a single run of the
-same deck at tt. The capacitances follow from the pole and the resistance, so they include the next
+The gains and poles below are from the preamp testbench at tt on the schematic (`make preamp`),
+which drives XI through a large capacitor so that every stage keeps its own bias. The node
+resistances are the sums of the small-signal conductances on each node, read from the operating
+point of a single run of the same deck at tt. The capacitances follow from the pole and the resistance, so they include the next
 gate with its Miller term, the coupling capacitor's bottom plate and the estimated wiring.
 
 =================  ====================  ==============  ========  ================
@@ -121,8 +121,8 @@ range and 68 in economy, at the top of the planned range. The real part of the X
 603 MHz is 0.64 mS (1.6 kOhm), because the gate of stage 3 follows XO through Cgd and the
 pseudo-resistor. At low frequency XO is set by the drain conductances of stage 3.
 
-The loop testbenches give, at tt on the schematic with wire loads (sign-off run of the last CI run,
-`signoff run signoff/sculpin.toml`):
+The loop testbenches give, at tt on the schematic with wire loads (sign-off run of the CI run of
+commit 72edb93 on 2026-12-25, `signoff run signoff/sculpin.toml`):
 
 ==========  =========  =========  ==========
 range       gain_db    rise_db    freq_mhz

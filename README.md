@@ -36,9 +36,10 @@ current). A self-biased squarer drives CLK into 20 fF.
 
 ## Results
 
-Every figure below is from the sign-off run of the last CI run (`signoff run signoff/sculpin.toml`
-in `.ci/run` on a clean clone of commit 72edb93, 2026-12-25; schematic transistors with estimated
-wire loads, no layout yet), at the corner named in the column. The corners are tt (1.2 V, 27 C),
+Every figure below is from the sign-off run (`signoff run signoff/sculpin.toml` in `.ci/run`) of
+the CI run on a clean clone of commit 72edb93 on 2026-12-25, on the schematic netlist (transistors
+with estimated wire loads, no layout yet), from the testbench in the second column at the corner
+named in the column. The CI run of commit 24597c2 gave the same figures. The corners are tt (1.2 V, 27 C),
 ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). A dash means the bench
 printed no figure, and the reason is on the pending list.
 
@@ -66,10 +67,10 @@ The full range is outside its growth window at ff_cold (rise_db above 0 dB), so 
 and loop testbenches give no figure there, and at ss_hot its loop gain is under 6 dB although it
 still starts. At ss_cold the full range has not started by the end of the 4.5 us record (XI is
 10.6 mV): the seed left by the supply ramp decays to about 1 uV and grows only from about 2.5 us
-(XI envelope of that record). The corner spread of the full range is wider than its crossing
+(XI envelope of the start_full record at ss_cold). The corner spread of the full range is wider than its crossing
 window, which is the open problem of this design (see the loop analysis note). The transient
 frequencies read about 570 ppm low against a run at a finer time step (see the failure notes). The
-whole CI run took 656 s of wall time on 8 cores.
+whole CI run of 72edb93 took 656 s of wall time on 8 cores, and that of 24597c2 685 s.
 
 Rows that are missed or not built are listed with their reasons in `signoff/pending`, which CI
 prints. The design notes are in `doc/`: the loop analysis (`doc/loop.rst`), the review table
