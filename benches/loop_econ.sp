@@ -1,4 +1,7 @@
 sculpin loop gain through resonance, economy range, Tian probe
+.include ../spice/sculpin_bias.sp
+.include ../spice/sculpin_amp.sp
+.include ../spice/sculpin_squarer.sp
 .include ../spice/sculpin.sp
 .include resonator.sp
 .param rx=3k range_level=0

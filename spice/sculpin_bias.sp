@@ -11,6 +11,15 @@ XCR2  VGN  IREF NR  VSS sg13_lv_nmos w=10u l=0.5u ng=1
 XMR1  NR   VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1         ; mirror unit, 1 um for matching and drain resistance
 XMR2  NR   VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1         ; two units carry the 50 uA reference
 
+* SUPPLY AND PROCESS COMPENSATION
+* XNV1 runs far above its zero-temperature-coefficient current, so its VGS (about 0.9 V) rises with
+* temperature and falls at fast process. XNV2 takes (VDD - VGS) / XRV, about 10 uA, from the mirror
+* input. The stage currents then fall with supply and at fast process and low resistance, and rise
+* slightly with temperature. The load units in the amplifier make up for the smaller leg current.
+XRV   VDD  VV   VSS rppd w=0.5u l=60u                         ; about 31 kOhm
+XNV1  VV   VV   VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+XNV2  VGN  VV   VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+
 * LEGS TO VBP1
 XC1A  VBP1 IREF N1A VSS sg13_lv_nmos w=10u l=0.5u ng=1      ; 25 uA a leg
 XM1A  N1A  VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1
