@@ -37,3 +37,49 @@ blocks:
 # preamplifier gain, lag and poles of both ranges at typical
 preamp:
 	signoff sim $(CONFIG) preamp --corner tt
+
+# RECORDED SWEEPS
+# Every sweep gets its own --out folder, because signoff sim runs that share one refuse to start together.
+CORES ?= $(shell nproc)
+SWEEP ?= build/sweep
+SEEDS ?= 4
+CROSSINGS = ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs
+
+.PHONY: mismatch-300 duty-mismatch crossings range-switch
+
+# full-range loop gain over 300 mismatch seeds at ss_cold
+mismatch-300:
+	signoff sim $(CONFIG) loop_full --corner ss_cold --samples 300 -j $(CORES) --out $(SWEEP)_mismatch_300
+
+# duty cycle of both ranges over SEEDS mismatch seeds at ss_cold, beside the nominal record
+duty-mismatch:
+	signoff sim $(CONFIG) start_full start_econ --corner ss_cold --samples $(SEEDS) -j $(CORES) --out $(SWEEP)_duty_mismatch
+
+# each block's shortest testbench at the crossing corners, without the mismatch row
+crossings:
+	signoff sim corners/crossings.toml loop_full loop_econ stability bias_block squarer_block \
+		--corner $(CROSSINGS) --samples 0 -j $(CORES) --out $(SWEEP)_crossings
+
+# RANGE toggled while running; both corners run even if the first fails
+range-switch:
+	status=0; \
+	signoff sim $(CONFIG) range_switch --corner tt --out $(SWEEP)_range_switch_tt || status=1; \
+	signoff sim $(CONFIG) range_switch --corner ss_hot --out $(SWEEP)_range_switch_ss_hot || status=1; \
+	exit $$status
+
+# LAYOUT
+# The LVS copies of the netlists drop the estimated wire loads (CW lines), which the drawn
+# wiring replaces.
+KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+DRAWN = sculpin_amp sculpin_bias
+
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p build/gds build/lvs
+	for cell in $(DRAWN); do sed '/^CW/d' spice/$$cell.sp > build/lvs/$$cell.sp; done
+	for cell in $(DRAWN); do $(KLAYOUT_RUN) layout/$$cell.py || exit 1; done
+
+# doc/layout_amp.png and doc/layout_bias.png, which are committed
+layout-png: layout
+	for cell in $(DRAWN); do $(KLAYOUT_RUN) layout/png.py -rd cell=$$cell || exit 1; done

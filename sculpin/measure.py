@@ -3,7 +3,8 @@ import sys
 
 import numpy as np
 from scipy.integrate import cumulative_trapezoid
-from scipy.ndimage import maximum_filter1d, minimum_filter1d
+from scipy.ndimage import maximum_filter1d, minimum_filter1d, uniform_filter1d
+from scipy.signal import find_peaks
 
 COLUMNS = ("time", "v(xi)", "v(clk)", "i(vdd)")
 WINDOW = 0.5e-6  # s, final averaging window
@@ -14,6 +15,13 @@ STARTUP_FRACTION = 0.9
 CLOCK_BAND = 0.1  # hysteresis, fraction of VDD
 MIN_SAMPLES_PER_PERIOD = 8
 MAX_POINTS = 4_000_000  # uniform grid
+NOMINAL_PERIOD = 1 / 603e6  # s, for records that may hold no oscillation
+QUIET_LEVEL = 1e-3  # V, XI envelope under which CLK must rest
+GROWTH_SMOOTHING = 4  # periods, log envelope
+GROWTH_FLOOR = 1e-9  # V, keeps the log of a resting XI finite
+GROWTH_DIP = 0.5 * np.log(2)  # least depth of a turn, 3 dB
+GROWTH_TIE = 0.002  # a flat floor ends where the log envelope leaves it by this
+GROWTH_FACTOR = 10  # least rise from the turn to the final value
 
 
 class MeasureError(Exception):
@@ -143,6 +151,45 @@ def envelope(time, signal, period):
     return centre[edge:-edge], 0.5 * (high - low)[edge:-edge]
 
 
+def record_envelope(time, xi, period=NOMINAL_PERIOD):
+    """XI envelope over the whole record on a uniform grid, with a given period."""
+    grid, xi_grid = resample(time, xi)
+    return envelope(grid, xi_grid, period)
+
+
+def growth_time(envelope_time, envelope_value, period=NOMINAL_PERIOD, window=WINDOW):
+    """Time at which the XI envelope turns from decay to growth, the last minimum before it rises
+    to its final value (mean of the last window)."""
+    step = envelope_time[1] - envelope_time[0]
+    width = max(1, int(round(GROWTH_SMOOTHING * period / step)))
+    level = uniform_filter1d(np.log(np.maximum(envelope_value, GROWTH_FLOOR)), width, mode="nearest")
+    final = float(np.mean(envelope_value[envelope_time >= envelope_time[-1] - window]))
+    if final <= GROWTH_FLOOR:
+        raise MeasureError("XI envelope never grows: XI is at rest at the end")
+
+    below = np.flatnonzero(level < np.log(0.5 * final))
+    if below.size == 0:
+        raise MeasureError("XI envelope never grows: it is nowhere below half its final value")
+    last = below[-1]
+    if last == level.size - 1:
+        raise MeasureError("XI envelope never grows: it ends below half its final mean")
+
+    # The record's start stands as a minimum too, so a record that grows from the start reads 0.
+    padded = np.concatenate(([level.max()], level[:last + 1]))
+    valleys, _ = find_peaks(-padded, prominence=GROWTH_DIP)
+    if valleys.size == 0:
+        raise MeasureError("XI envelope never turns from decay to growth")
+    valley = valleys[-1] - 1
+    bottom = level[valley]
+    if np.log(final) - bottom < np.log(GROWTH_FACTOR):
+        raise MeasureError(f"XI envelope never grows: it rises by only {final / np.exp(bottom):.3g} times "
+                           f"from its last minimum to its final value")
+
+    # A flat floor turns where the envelope leaves it.
+    flat = np.flatnonzero(level[valley:last + 1] <= bottom + GROWTH_TIE)
+    return float(envelope_time[valley + flat[-1]])
+
+
 def startup_time(time, envelope, final, fraction=STARTUP_FRACTION):
     """First time after which the envelope stays above fraction * final."""
     level = fraction * final
@@ -199,6 +246,13 @@ def clock_edges(time, clock, vdd):
     if inner.size != rising.size - 1:
         raise MeasureError("CLK rising and falling edges do not alternate")
     return rising, inner
+
+
+def quiet_edges(time, clock, vdd, envelope_time, envelope_value, level=QUIET_LEVEL):
+    """Number of CLK crossings of VDD/2 at which the XI envelope is below level."""
+    rising, falling = crossings(time, clock, 0.5 * vdd, CLOCK_BAND * vdd)
+    edges = np.concatenate((rising, falling))
+    return int(np.count_nonzero(np.interp(edges, envelope_time, envelope_value) < level))
 
 
 def clock_figures(time, clock, vdd):
@@ -282,25 +336,68 @@ def measure(time, xi, clk, idd, stop, vdd, window=WINDOW):
     return {"startup_us": float(startup) * 1e6, **figures}
 
 
+def start_figures(time, xi, clk, idd, stop, vdd, window=WINDOW):
+    """Every figure that a start-up record supports, and the reason for each one it does not.
+
+    A record that reaches the stop time always gets clock_quiet_edges, since a clock that runs
+    while XI rests is a fault of a dead oscillator too. An unreadable or cut record raises
+    MeasureError."""
+    time, xi, clk, idd = (np.asarray(values, dtype=float) for values in (time, xi, clk, idd))
+    check_samples(time, (xi, clk, idd))
+    if not (stop > 0 and vdd > 0):
+        raise MeasureError("stop time and supply must be positive")
+    if time[-1] < stop * (1 - STOP_TOLERANCE):
+        raise MeasureError(f"record ends at {time[-1] * 1e6:.4f} us, before the stop time {stop * 1e6:.4f} us")
+    envelope_time, envelope_value = record_envelope(time, xi)
+
+    problems = []
+    try:
+        start = measure(time, xi, clk, idd, stop, vdd, window)
+    except MeasureError as error:
+        start = {}
+        problems.append(str(error))
+    try:
+        growth = growth_time(envelope_time, envelope_value, window=window)
+    except MeasureError as error:
+        growth = None
+        problems.append(str(error))
+
+    figures = {}
+    if "startup_us" in start:
+        figures["startup_us"] = start.pop("startup_us")
+    if growth is not None:
+        figures["growth_us"] = growth * 1e6
+    figures.update(start)
+    figures["clock_quiet_edges"] = quiet_edges(time, clk, vdd, envelope_time, envelope_value)
+    return figures, problems
+
+
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m sculpin.measure",
-        description="Start-up time, frequency, amplitude, duty cycle and supply current "
-                    "of a transient record written by wrdata (time, v(xi), v(clk), i(vdd)).")
+        description="Start-up time, turn to growth, frequency, amplitude, duty cycle, supply current "
+                    "and CLK edges while XI rests, of a transient record written by wrdata "
+                    "(time, v(xi), v(clk), i(vdd)).",
+        epilog="A figure that fails its checks is left out and its reason goes to stderr, with exit "
+               "status 0, because signoff drops every figure of a post script that exits non-zero and "
+               "clock_quiet_edges must outlive a dead oscillator. A record that cannot be read or ends "
+               "before the stop time prints nothing and exits 1.")
     parser.add_argument("wave", metavar="WAVEFILE")
     parser.add_argument("--stop", type=float, required=True, help="transient stop time in s")
     parser.add_argument("--vdd", type=float, required=True, help="supply in V, CLK threshold VDD/2")
     args = parser.parse_args(argv)
 
     try:
-        figures = measure(*read_wave(args.wave), stop=args.stop, vdd=args.vdd)
+        figures, problems = start_figures(*read_wave(args.wave), stop=args.stop, vdd=args.vdd)
     except MeasureError as error:
         print(f"sculpin.measure: {args.wave}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.7g}")
+    for problem in problems:
+        print(f"sculpin.measure: {args.wave}: {problem}", file=sys.stderr)
     return 0
 
 

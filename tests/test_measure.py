@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sculpin.measure import MeasureError, measure, read_wave
+from sculpin.measure import MeasureError, growth_time, measure, read_wave, record_envelope, start_figures
 from sculpin.pushing import pushing, pushing_ppm
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,8 +18,10 @@ BIAS = 0.5
 TAU = 0.3e-6
 CURRENT = 2.0e-3
 STOP = 5e-6
+QUIET = 1e-3
 VDD = 1.2
 NAMES = ["startup_us", "freq_mhz", "amp_mv", "duty_pct", "idd_ma"]
+PRINTED = ["startup_us", "growth_us", "freq_mhz", "amp_mv", "duty_pct", "idd_ma", "clock_quiet_edges"]
 
 
 # SYNTHETIC RECORDS
@@ -110,6 +112,144 @@ def test_clock_threshold_follows_supply():
 def test_startup_is_last_crossing(points, expected_us):
     figures = measure(*record(piecewise(points)), stop=STOP, vdd=VDD)
     assert figures["startup_us"] == pytest.approx(expected_us, abs=0.005)
+
+
+# SEED, DECAY AND GROWTH
+# The ramp leaves a 19 mV seed at 0.1 us, which decays until TURN and then grows to AMPLITUDE.
+
+SEED, RAMP, TURN = 0.019, 0.1e-6, 1.25e-6
+
+
+def seeded(decay=0.15e-6, growth=0.1e-6, turn=TURN, final=AMPLITUDE):
+    low = SEED * np.exp(-(turn - RAMP) / decay)
+
+    def envelope(time):
+        rise = low * np.exp(np.clip(time - turn, 0, None) / growth)
+        return np.where(time < RAMP, SEED * time / RAMP,
+                        np.where(time < turn, SEED * np.exp(-(time - RAMP) / decay), rise / (1 + rise / final)))
+    return envelope
+
+
+def crossing_time(envelope, level, start, stop):
+    """Time at which an envelope that is monotonic on [start, stop] passes level."""
+    times = np.linspace(start, stop, 200_001)
+    values = envelope(times)
+    index = np.flatnonzero(np.diff(np.sign(values - level)))[0]
+    return times[index]
+
+
+def clock_from_edges(time, edges, vdd=VDD, transition=20e-12):
+    """CLK that starts low and toggles at the given instants, each crossing VDD/2 exactly there."""
+    breaks = np.column_stack((edges - 0.5 * transition, edges + 0.5 * transition)).ravel()
+    levels = vdd * (np.arange(edges.size + 1) % 2)
+    return np.interp(time, breaks, np.column_stack((levels[:-1], levels[1:])).ravel())
+
+
+def locked_clock(time, vdd=VDD):
+    return 0.5 * vdd * (1 + np.tanh(np.sin(2 * np.pi * FREQUENCY * time) / 0.05))
+
+
+def free_running(start, stop, frequency):
+    return start + 0.5 / frequency * np.arange(int((stop - start) * 2 * frequency))
+
+
+def test_clock_edges_while_xi_rests_are_counted():
+    envelope = seeded()
+    quiet_from = crossing_time(envelope, QUIET, RAMP, TURN)
+    quiet_to = crossing_time(envelope, QUIET, TURN, STOP)
+    edges = free_running(0.3e-6, 2.0e-6, 94e6)
+    distance = np.min(np.abs(edges[:, None] - np.array([quiet_from, quiet_to])))
+    assert distance > 2e-9  # the case itself: no edge sits on a 1 mV crossing
+    expected = np.count_nonzero((edges > quiet_from) & (edges < quiet_to))
+    assert 150 < expected < edges.size - 20
+
+    time = time_axis(STOP)
+    _, xi, _, idd = waves(time, 2 * np.pi * FREQUENCY * time, envelope, VDD)
+    clk = np.where(time < 2.2e-6, clock_from_edges(time, edges), locked_clock(time))
+    figures, problems = start_figures(time, xi, clk, idd, stop=STOP, vdd=VDD)
+    assert problems == []
+    assert list(figures) == PRINTED
+    assert figures["clock_quiet_edges"] == expected
+
+
+@pytest.mark.parametrize("rest", [0.0, VDD, None], ids=["held_low", "held_high", "follows_xi"])
+def test_quiet_clock_reads_zero(rest):
+    envelope = seeded()
+    time = time_axis(STOP)
+    _, xi, _, idd = waves(time, 2 * np.pi * FREQUENCY * time, envelope, VDD)
+    if rest is None:
+        clk = np.where(envelope(time) > 1.5 * QUIET, locked_clock(time), 0.0)
+    else:
+        clk = np.where(time < 2.2e-6, rest, locked_clock(time))
+    figures, problems = start_figures(time, xi, clk, idd, stop=STOP, vdd=VDD)
+    assert problems == []
+    assert figures["clock_quiet_edges"] == 0
+
+
+def test_edges_after_xi_grows_are_not_counted():
+    envelope = seeded()
+    quiet_to = crossing_time(envelope, QUIET, TURN, STOP)
+    edges = free_running(quiet_to - 0.1e-6 + 2.5e-9, quiet_to + 0.2e-6, 50e6)
+    expected = np.count_nonzero(edges < quiet_to)
+    assert expected == 10
+
+    time = time_axis(STOP)
+    _, xi, _, idd = waves(time, 2 * np.pi * FREQUENCY * time, envelope, VDD)
+    clk = np.where(time < 2.2e-6, clock_from_edges(time, edges), locked_clock(time))
+    figures, _ = start_figures(time, xi, clk, idd, stop=STOP, vdd=VDD)
+    assert figures["clock_quiet_edges"] == expected
+
+
+@pytest.mark.parametrize("decay, growth", [(0.15e-6, 0.1e-6), (0.3e-6, 0.15e-6), (0.1e-6, 0.25e-6)])
+def test_growth_starts_at_the_turn(decay, growth):
+    time = time_axis(STOP)
+    columns = waves(time, 2 * np.pi * FREQUENCY * time, seeded(decay, growth), VDD)
+    turn = growth_time(*record_envelope(time, columns[1]))
+    assert turn == pytest.approx(TURN, abs=4e-9)
+
+
+@pytest.mark.parametrize("turn", [0.8e-6, 1.6e-6])
+def test_growth_follows_the_turn(turn):
+    time = time_axis(STOP)
+    columns = waves(time, 2 * np.pi * FREQUENCY * time, seeded(turn=turn), VDD)
+    figures, problems = start_figures(*columns, stop=STOP, vdd=VDD)
+    assert problems == []
+    assert figures["growth_us"] == pytest.approx(turn * 1e6, abs=0.003)
+
+
+def test_growth_from_the_start_reads_near_zero():
+    figures, problems = start_figures(*record(), stop=STOP, vdd=VDD)
+    assert problems == []
+    assert 0 <= figures["growth_us"] < 0.01
+
+
+def test_growth_after_a_shallow_dip():
+    points = [(0, 0), (0.1, 0.12), (0.3, 0.075), (0.5, 0.10), (0.7, 0.06), (2.0, 1.0), (5, 1.0)]
+    time = time_axis(STOP)
+    columns = waves(time, 2 * np.pi * FREQUENCY * time, piecewise(points), VDD)
+    assert growth_time(*record_envelope(time, columns[1])) == pytest.approx(0.7e-6, abs=3e-9)
+
+
+def test_growth_ignores_a_flat_floor():
+    def envelope(time):
+        rise = 2e-6 * np.exp(np.clip(time - 1.0e-6, 0, None) / 0.25e-6)
+        return rise / (1 + rise / AMPLITUDE)
+    time = time_axis(STOP)
+    columns = waves(time, 2 * np.pi * FREQUENCY * time, envelope, VDD)
+    assert growth_time(*record_envelope(time, columns[1])) == pytest.approx(1.0e-6, abs=3e-9)
+
+
+@pytest.mark.parametrize("envelope", [
+    lambda time: 0 * time,
+    lambda time: SEED * np.exp(-time / 0.15e-6),
+    seeded(turn=4.0e-6, final=0.010),
+    piecewise([(0, 0), (0.1, 0.2), (1.0, 0.05), (2.0, 0.3), (5, 0.3)]),
+], ids=["at_rest", "decays", "still_growing", "grows_six_times"])
+def test_growth_fails_without_growth(envelope):
+    time = time_axis(STOP)
+    columns = waves(time, 2 * np.pi * FREQUENCY * time, envelope, VDD)
+    with pytest.raises(MeasureError, match="never grows|never turns"):
+        growth_time(*record_envelope(time, columns[1]))
 
 
 # INVALID RECORDS
@@ -217,26 +357,47 @@ def test_command_line_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     assert result.stderr == ""
     figures = figures_of(result.stdout)
-    assert list(figures) == NAMES
+    assert list(figures) == PRINTED
     assert figures["startup_us"] == pytest.approx(0.1 * np.log(10), abs=0.003)
+    assert 0 <= figures["growth_us"] < 0.01
+    assert figures["clock_quiet_edges"] == 0
     assert figures["freq_mhz"] == pytest.approx(603.0, abs=603.0 * 5e-6)
     assert figures["amp_mv"] == pytest.approx(150.0, rel=3e-3)
     assert figures["duty_pct"] == pytest.approx(50.0, abs=0.2)
     assert figures["idd_ma"] == pytest.approx(2.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("amplitude, end, message", [
-    (0.010, 1.5e-6, "below 20 mV"),
-    (AMPLITUDE, 1.2e-6, "before the stop time"),
-], ids=["dead", "truncated"])
-def test_command_line_fails_without_figures(tmp_path, amplitude, end, message):
+def test_command_line_fails_without_figures(tmp_path):
     path = tmp_path / "start.txt"
-    write_wave(path, record(rising(amplitude, tau=0.1e-6), stop=end))
+    write_wave(path, record(rising(tau=0.1e-6), stop=1.2e-6))
     result = run("sculpin.measure", path, "--stop", 1.5e-6, "--vdd", VDD)
     assert result.returncode != 0
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1
-    assert message in result.stderr
+    assert "before the stop time" in result.stderr
+
+
+@pytest.mark.parametrize("envelope, printed, messages", [
+    (rising(0.010, tau=0.1e-6), ["growth_us", "clock_quiet_edges"], ["below 20 mV"]),
+    (lambda time: 0 * time, ["clock_quiet_edges"], ["below 20 mV", "never grows"]),
+    (rising(tau=2e-6), ["growth_us", "clock_quiet_edges"], ["not settled"]),
+], ids=["dead", "at_rest", "growing"])
+def test_command_line_keeps_the_clock_count_of_a_failed_start(tmp_path, envelope, printed, messages):
+    # signoff drops every figure of a post script that exits non-zero, so the exit status stays 0
+    path = tmp_path / "start.txt"
+    time = time_axis(1.5e-6)
+    edges = free_running(0.2e-6, 0.4e-6, 94e6)
+    _, xi, _, idd = waves(time, 2 * np.pi * FREQUENCY * time, envelope, VDD)
+    write_wave(path, (time, xi, clock_from_edges(time, edges), idd))
+    result = run("sculpin.measure", path, "--stop", 1.5e-6, "--vdd", VDD)
+    assert result.returncode == 0
+    figures = figures_of(result.stdout)
+    assert list(figures) == printed
+    assert figures["clock_quiet_edges"] == (edges.size if envelope(0.2e-6) < QUIET else 0)
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == len(messages)
+    for line, message in zip(lines, messages):
+        assert line.startswith(f"sculpin.measure: {path}: ") and message in line
 
 
 @pytest.mark.parametrize("path", [CASES / "garbled.txt", CASES / "wrong_columns.txt", "missing.txt"])
