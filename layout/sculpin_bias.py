@@ -1,0 +1,18 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import draw
+
+# ROWS, BOTTOM TO TOP
+# The mirror row is common-centroid about its middle: every A unit mirrors its B unit, the
+# reference pair sits in the centre, and a mirror-sized dummy closes each end.
+ROWS = [
+    ['dummy:XMR1', 'XM3A', 'XC3A', 'XM2A', 'XC2A', 'XM1A', 'XC1A', 'XMR1', 'XCR1',
+     'XCR2', 'XMR2', 'XC1B', 'XM1B', 'XC2B', 'XM2B', 'XC3B', 'XM3B', 'dummy:XMR1'],
+    ['XRV'],
+    ['XRC', 'XNV1', 'XNV2', 'XINN', 'XSWN'],
+    ['XINP', 'XSWP', 'XP1A', 'XP1B', 'XP2A', 'XP2B', 'XP3A', 'XP3B'],
+]
+
+draw.build('sculpin_bias', ROWS)
