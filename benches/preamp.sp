@@ -1,4 +1,4 @@
-sculpin preamplifier gain and lag, stages 1 and 2 alone, both ranges
+sculpin preamplifier gain and lag, stage 3 transconductance and XO admittance, both ranges
 .include ../spice/sculpin.sp
 .param range_level={vdd}
 
@@ -10,21 +10,39 @@ RREF vdd iref 10meg
 VRANGE range 0 dc {range_level}
 
 * DRIVE AND LOAD
-* XI is driven through a large capacitor so that stage 1 keeps its own bias.
+* XI is driven through a large capacitor so that stage 1 keeps its own bias. XO keeps its own bias
+* too: CXO is switched between an open (gains and poles) and an AC short to VXO, which either reads
+* the short-circuit current or drives XO for its admittance.
 vdrive drive 0 dc 0 ac 1
 CDRIVE drive xi 1
 CPORT xo 0 0.206p
+VXO xos 0 dc 0 ac 0
+CXO xos xom 1e-18
+VXM xom xo 0
 xmacro xi xo clk iref range vdd 0 sculpin
 CCLK clk 0 20f
 
 .control
 set num_threads=1
+let omega = 2*pi*603e6
 let pass = 0
 while pass < 2
-  if pass = 1
+  if pass = 0
+    set name = full
+  else
+    set name = econ
     alterparam range_level=0
     reset
   end
+
+* GAINS AND POLES
+* A failed measure keeps its old value, so each is preset and checked.
+  foreach figure a1_low a1_603 lag1_deg pole1_hz a2_low a2_603 lag2_deg pole2_hz
+    let $figure = -1
+  end
+  alter cxo c=1e-18
+  alter vdrive ac=1
+  alter vxo ac=0
   ac dec 50 10meg 10g
   let a1 = v(xmacro.xamp.d1)/v(xi)
   let a2 = v(xmacro.xamp.d2)/v(xmacro.xamp.g2)
@@ -40,6 +58,56 @@ while pass < 2
   meas ac a2_603 find m2 at=603meg
   meas ac lag2_deg find lag2 at=603meg
   meas ac pole2_hz when lag2=45
+  let pole1_mhz = pole1_hz/1e6
+  let pole2_mhz = pole2_hz/1e6
+  if a1_low > 0
+    echo "a1_low_$name = $&a1_low"
+  end
+  if a1_603 > 0
+    echo "a1_603_$name = $&a1_603"
+  end
+  if lag1_deg > 0
+    echo "lag1_deg_$name = $&lag1_deg"
+  end
+  if pole1_mhz > 0
+    echo "pole1_mhz_$name = $&pole1_mhz"
+  end
+  if a2_low > 0
+    echo "a2_low_$name = $&a2_low"
+  end
+  if a2_603 > 0
+    echo "a2_603_$name = $&a2_603"
+  end
+  if lag2_deg > 0
+    echo "lag2_deg_$name = $&lag2_deg"
+  end
+  if pole2_mhz > 0
+    echo "pole2_mhz_$name = $&pole2_mhz"
+  end
+
+* TRANSADMITTANCE INTO A SHORTED XO
+  alter cxo c=1
+  ac lin 1 603meg 603meg
+  let y21 = -i(vxm)/v(xi)
+  let gm3 = mag(i(vxm)/v(xmacro.xamp.g3))
+  let y21_ms = mag(y21)*1e3
+  let y21_deg = 180/pi*ph(y21)
+  let gm3_ms = gm3*1e3
+  echo "y21_ms_$name = $&y21_ms"
+  echo "y21_deg_$name = $&y21_deg"
+  echo "gm3_ms_$name = $&gm3_ms"
+
+* XO ADMITTANCE WITH XI AT AC GROUND
+  alter vdrive ac=0
+  alter vxo ac=1
+  ac lin 1 603meg 603meg
+  let y22 = i(vxm)/v(xo)
+  let gxo_ms = real(y22)*1e3
+  let cxo_ff = imag(y22)/omega*1e15
+  let rxo_kohm = 1/real(y22)/1e3
+  echo "gxo_ms_$name = $&gxo_ms"
+  echo "rxo_kohm_$name = $&rxo_kohm"
+  echo "cxo_ff_$name = $&cxo_ff"
   let pass = pass + 1
 end
 .endc

@@ -1,7 +1,8 @@
 * SUPPLY, REFERENCE AND RANGE
 VSUP vsup 0 dc {vdd} pwl(0 0 100n {vdd})
 RSUP vsup vdd 1
-IREF vdd iref dc 50u
+.param iref_dc=50u
+IREF vdd iref dc {iref_dc}
 RREF vdd iref 10meg
 VRANGE range_src 0 dc {range_level} pwl(0 0 100n {range_level})
 RRANGE range_src range 1k
