@@ -7,14 +7,16 @@ CONFIG = signoff/sculpin.toml
 start:
 	signoff sim $(CONFIG) start_full --corner tt
 
-# pytest, then the whole sign-off run
+# pytest, then the whole sign-off run of every configuration
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # loop gain of both ranges at typical
 loop:
@@ -68,16 +70,13 @@ range-switch:
 	exit $$status
 
 # LAYOUT
-# The LVS copies of the netlists drop the estimated wire loads (CW lines), which the drawn
-# wiring replaces.
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 DRAWN = sculpin_amp sculpin_bias
 
 .PHONY: layout layout-png
 
 layout:
-	mkdir -p build/gds build/lvs
-	for cell in $(DRAWN); do sed '/^CW/d' spice/$$cell.sp > build/lvs/$$cell.sp; done
+	mkdir -p build/gds
 	for cell in $(DRAWN); do $(KLAYOUT_RUN) layout/$$cell.py || exit 1; done
 
 # doc/layout_amp.png and doc/layout_bias.png, which are committed

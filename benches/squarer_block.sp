@@ -16,7 +16,7 @@ CP  xi 0 0.206p
 VXI xi xi_pin 0                                 ; XI current meter for the load figure
 
 * BLOCK AND LOAD
-xsq xi_pin clk vddq 0 sculpin_squarer
+xsq xi_pin clk sq_rail vddq 0 sculpin_squarer
 CL  clk 0 20f
 
 .control
@@ -31,7 +31,12 @@ let rises = vector(maxcycles)
 let falls = vector(maxcycles)
 let edges = 0
 let tfrom = 0
+* Stop two cycles before the end, so that every measure below finds its edge.
+let tlast = 1u - 2 * tcycle
 while edges < maxcycles
+  if tfrom > tlast
+    break
+  end
   let rk = -1
   let fk = -1
   meas tran rk when v(clk)=$&vh rise=1 td=$&tfrom
@@ -61,7 +66,9 @@ if cycles >= 40
     let i = i + 1
   end
   let duty_pct = 100 * high / span
+  let clk_mhz = 20 / span / 1e6
   print duty_pct
+  print clk_mhz
 
 * SETTLING
   let settle_us = rises[0] * 1e6

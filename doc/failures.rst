@@ -124,3 +124,52 @@ method: against a 12 ps trapezoidal run it read the start-up 6% slow and the fre
 1600 ppm low, where trapezoidal at 25 ps reads them 1.5% and 570 ppm low. The full range at
 ss_cold, which took 5.1 us to start in a 6 us record, gives no settled figure within 4.5 us; its
 start-up was already over the 3 us limit and on the pending list.
+
+Squarer that ran with XI at rest
+--------------------------------
+
+In the start_full and start_econ records of the first build CLK ran rail to rail from the supply
+ramp until XI reached 10 to 20 mV, at about 94 MHz at ss_cold, 151 MHz at ss_hot, 288 MHz at tt and
+496 MHz at ff_cold, and for the whole record at ff_cold in the full range. The squarer alone, with
+XI held by 3 kOhm and 0.206 pF, ran at 292 MHz at tt. It still ran with its driver on an ideal
+supply (292 MHz) and with XI tied to an ideal source (289 MHz), and it stopped once its local rail
+was an ideal source. Broken between the rail filter and the chain, the rail loop crossed 0 degrees
+at +13.6 dB and 217 MHz at tt, +12.0 dB at ss_hot, +10.2 dB at ff_cold and +4.3 dB at ss_cold. The
+trip point of stage 1 follows the rail while XI does not, so rail ripple enters there, passes the
+whole chain and returns as the supply current of stage 4. These were single runs of scratch copies
+of the schematic in build/squarer.
+
+Fix: stage 4 has its own rail behind about 900 Ohm and 1 pF, and the pseudo-resistor pairs of
+stages 2 to 4 are four times shorter, which puts their coupling corners near 150 MHz. With the
+driver held off at rest (below), the VDD loop through the 1 Ohm of the testbench stays under -45 dB
+at every corner in scratch runs of the final schematic.
+
+Two more faults showed once the chain was stable. While the self-biased stages settle from the
+supply ramp, CLK toggled 6 to 10 times before 160 ns, with an ideal rail too. An RC hold now keeps
+the driver off until it has charged, 218 ns at ff_cold to 515 ns at ss_hot in scratch runs. And with
+a gain of 240 from XI to D4 at 603 MHz at tt, CLK started at 0.19 mV of XI envelope in a start_full
+record at tt (clock_quiet_edges = 389). A detector now compares the peaks of D3 with the trip of a
+skewed replica and enables the driver only above it. In scratch runs CLK stayed quiet with 1.7 mV on
+XI at tt and with 17 mV at ss_cold, so the 20 mV floor at ss_cold has little margin. In the
+start_econ records at tt and ff_cold CLK first crossed VDD/2 at 2.1 and 2.0 mV of XI envelope.
+
+The figures of the final schematic, single runs of signoff sim at each corner:
+
+======== ============= ============== ========== =========== ===========
+corner   rail margin   rest edges     edges at   duty at     duty at
+                                      1 mV       20 mV       300 mV
+======== ============= ============== ========== =========== ===========
+tt       13.6 dB       0              0          49.4%       49.3%
+ss_cold  21.4 dB       0              0          50.2%       48.6%
+ss_hot   14.3 dB       0              0          49.1%       49.0%
+ff_cold  15.0 dB       0              0          49.3%       49.5%
+======== ============= ============== ========== =========== ===========
+
+The margin is from squarer_rail, the edges from squarer_rest (4 us at rest from the ramp, then 2 us
+with 1 mV on XI) and the duty cycle from squarer_block with xi_amp set to 20 and 300 mV.
+
+In the start-up records (signoff sim with the schematics) start_econ at tt and ff_cold gave
+clock_quiet_edges = 0. start_full at tt and ff_cold did not start with the amplifier of the working
+tree on that day, and CLK stayed quiet for the whole record. A start_full run at tt with the earlier
+amplifier and the final squarer started at 2.31 us with clock_quiet_edges = 0, where the squarer
+without the detector had given 389.

@@ -14,8 +14,8 @@ LAYERS = {
 }
 PIN = {'m1': 8, 'm2': 10, 'm3': 30, 'm4': 50}
 
-MODELS = {'sg13_lv_nmos': 'nmos', 'sg13_lv_pmos': 'pmos', 'cap_cmim': 'cmim', 'rppd': 'rppd'}
-ROLES = {'nmos': 'dgsb', 'pmos': 'dgsb', 'cmim': ['top', 'bottom'], 'rppd': ['a', 'b', 'bulk']}
+MODELS = {'sg13_lv_nmos': 'nmos', 'sg13_lv_pmos': 'pmos', 'cap_cmim': 'cmim', 'rppd': 'rppd', 'rsil': 'rsil'}
+ROLES = {'nmos': 'dgsb', 'pmos': 'dgsb', 'cmim': ['top', 'bottom'], 'rppd': ['a', 'b', 'bulk'], 'rsil': ['a', 'b', 'bulk']}
 RAIL = {'nmos': 'VSS', 'pmos': 'VDD'}
 
 SCALE = {'t': 1e12, 'g': 1e9, 'meg': 1e6, 'k': 1e3, 'm': 1e-3, 'u': 1e-6, 'n': 1e-9, 'p': 1e-12, 'f': 1e-15}
@@ -302,15 +302,15 @@ class Resistor:
     # Drawn lying down (the PCell turned by 270 degrees), so a long body adds width, not row height.
     def __init__(self, device):
         self.device = device
-        self.kind = 'rppd'
+        self.kind = device.kind
         if device.nets['bulk'] != 'VSS':
-            raise ValueError('%s: rppd bulk must be VSS' % device.name)
+            raise ValueError('%s: resistor bulk must be VSS' % device.name)
 
     def params(self):
         return {'w': '%gu' % self.device.w, 'l': '%gu' % self.device.l, 'b': '0'}
 
     def measure(self, canvas):
-        cell = canvas.layout.create_cell('rppd', 'SG13_dev', self.params())
+        cell = canvas.layout.create_cell(self.kind, 'SG13_dev', self.params())
         turn = pya.DCplxTrans(1.0, 270, False, 0, self.device.w)
         heads = sorted((head.transformed(turn) for head in canvas.shapes(cell, 'm1')), key=lambda box: box.left)
         outline = cell.dbbox().transformed(turn)
@@ -324,7 +324,7 @@ class Resistor:
         self.bottom = 0.0
 
     def draw(self, canvas, x, y, rail_top):
-        cell = canvas.layout.create_cell('rppd', 'SG13_dev', self.params())
+        cell = canvas.layout.create_cell(self.kind, 'SG13_dev', self.params())
         trans = pya.DCplxTrans(1.0, 270, False, snap(x, 0.01), snap(y + self.lift + self.device.w, 0.01))
         canvas.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         for _, dx, dy in self.terminals:
@@ -376,7 +376,7 @@ class Block:
         for name, device in self.devices.items():
             if name not in placed:
                 sys.stderr.write('note: %s not in the placement, added to a spare row\n' % name)
-                group = 'pmos' if device.kind == 'pmos' else 'nmos' if device.kind in ('nmos', 'rppd') else 'cmim'
+                group = 'pmos' if device.kind == 'pmos' else 'nmos' if device.kind in ('nmos', 'rppd', 'rsil') else 'cmim'
                 extra.setdefault(group, []).append(self.item(device, device.ng, 1))
         built.extend([items] for items in extra.values())
         return built
@@ -461,7 +461,7 @@ class Block:
             rail_y = snap(floor, 0.01)
             rail_top = rail_y + RAIL_WIDTH
             baseline = rail_top + 1.0
-            if 'nmos' in kinds or 'rppd' in kinds:
+            if 'nmos' in kinds or 'rppd' in kinds or 'rsil' in kinds:
                 canvas.pcell('ptap1', {'w': '%gu' % snap(width + 3.0, 0.01), 'l': '1u'}, -1.5, rail_y)
                 canvas.box('m1', -2.5, rail_y, width + 2.5, rail_top)
                 self.rails.setdefault('VSS', []).append(rail_y + RAIL_WIDTH / 2)

@@ -10,11 +10,12 @@ import draw
 # split around its two diodes, and the lag capacitors sit right above the stage 1 load. XMD2 is
 # drawn as two halves in parallel, which keeps the row, and so every drop from it, short.
 ROWS = [
-    ['XR1', 'XSU1A', 'XSU1B', 'XM1:3', 'XMD1A', 'XM1:2', 'XMD1B', 'XM1:3', 'XSW1', '|',
+    ['XR1', 'XSU1A', 'XSU1B', 'XM1:1', 'XMD1A', 'XM1:2', 'XMD1B', 'XM1:1', 'XSW1', 'XRZ1', '|',
      'XR2', 'XSU2A', 'XSU2B', 'XM2', 'XMD2/2', 'XMD2/2', '|',
      'XR3', 'XM3'],
-    ['XP1', '|', 'XP2', '|', 'XP3'],
+    ['XSC1', 'XP1', '|', 'XSC2', 'XP2', '|', 'XP3'],
     ['XCC1', 'XCL1B', 'XCL1A', '|', 'XCC2', '|', 'XCXO'],
+    ['XRS2', 'XCS2'],
     ['XCD1', 'XCD2', 'XCD3'],
 ]
 

@@ -1,50 +1,55 @@
 .subckt sculpin_amp XI XO VBP1 VBP2 VBP3 RANGE VDD VSS
 
 * STAGE 1
-* Gain is the width ratio of M1 to its diodes, so it tracks over process. RANGE takes MD1B and
-* CL1B out together in economy, which raises A1 while the lag pole stays near 0.5 GHz.
-XM1   D1  XI  VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8   ; gm near 5 mS, moderate inversion
-XMD1A D1  D1  VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1  ; economy diode
-XMD1B D1  D1  S1  VSS sg13_lv_nmos w=1.6u l=0.13u ng=1  ; added in the full range, A1 near 3 at 603 MHz
+* The lag pole at D1 sets A1 at 603 MHz as gm1 over the node admittance. RANGE takes MD1B and
+* CL1B out together in economy, which raises A1 while the lag pole stays near 0.45 GHz.
+* Every PMOS load finger is 4 um wide like the bias diodes, so their narrow-width effects cancel
+* in the mirror ratio. Wide fingers also keep the extracted netlist short, since each drawn finger
+* is a device in the simulation.
+XM1   D1  XI  VSS VSS sg13_lv_nmos w=32u l=0.13u ng=4   ; gm near 6 mS, moderate inversion
+XMD1A D1  D1  VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1  ; economy diode
+XMD1B D1  D1  S1  VSS sg13_lv_nmos w=1.6u l=0.13u ng=1  ; added in the full range
 XCL1A D1  VSS cap_cmim w=1.6u l=1.6u                     ; lag capacitor, economy part
-XCL1B D1  S1  cap_cmim w=8u l=8u                         ; lag capacitor, full-range part, dominant pole
-XSW1  S1  RANGE VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  ; Ron about 100 Ohm, far below XCL1B at 603 MHz
-XP1   D1  VBP1 VDD VDD sg13_lv_pmos w=96u l=0.3u ng=48  ; 24 load units, 0.4 mA at 27 C
+XCL1B D1  S1  cap_cmim w=7.2u l=7.2u                     ; lag capacitor, full-range part, dominant pole
+XRZ1  S1  S1B VSS rppd w=1u l=4u                         ; about 1 kOhm, zero near 2 GHz trims the lag
+XSW1  S1B RANGE VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  ; Ron about 100 Ohm
+XP1   D1  VBP1 VDD VDD sg13_lv_pmos w=120u l=0.3u ng=30 ; 30 fingers of 4 um as the bias diodes, 0.63 mA
 XR1   D1  VDD XI  VSS sg13_lv_nmos w=0.15u l=20u        ; pseudo-resistor, XI corner near 4 MHz
 XCC1  D1  G2  cap_cmim w=20u l=20u                       ; coupling, 0.6 pF against the G2 Miller load
 
 * Diode pairs across XR1 and XR2 charge XI and G2 quickly from a railed power-up and stay off in
-* steady oscillation, where the drain-gate swing is below a threshold. Without them the seed from
-* the supply ramp decays for about 1 us while the biases settle.
+* steady oscillation, where the drain-gate swing is below a threshold.
 XSU1A D1  D1  XI  VSS sg13_lv_nmos w=0.3u l=0.5u        ; conducts while D1 is far above XI
 XSU1B XI  XI  D1  VSS sg13_lv_nmos w=0.3u l=0.5u
 
+* The diode pair needs a threshold plus body effect across it, so D1 stays railed until XI is
+* within about 50 mV of its bias, and at ss_cold XR1 alone took 1.2 us for that. XSC1 conducts
+* whenever D1 is a PMOS threshold above VBP1, which only a railed D1 reaches.
+XSC1  XI  VBP1 D1  VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XSC2  G2  VBP2 D2  VDD sg13_lv_pmos w=2u l=0.13u ng=1
+
 * STAGE 2
-* A low fixed gain keeps the second pole near 1.5 GHz or above, so the ring mode stays 8 dB down.
-XM2   D2  G2  VSS VSS sg13_lv_nmos w=34u l=0.13u ng=8   ; gm near 6.5 mS
-XMD2  D2  D2  VSS VSS sg13_lv_nmos w=7.3u l=0.13u ng=1  ; A2 near 3
-XP2   D2  VBP2 VDD VDD sg13_lv_pmos w=156u l=0.3u ng=78 ; 39 load units, 0.7 mA for a fast D2 node
-XR2   D2  VDD G2  VSS sg13_lv_nmos w=0.15u l=6u         ; pseudo-resistor, G2 corner near 3 MHz
+* XRS2 makes most of the D2 load at 603 MHz. Silicided poly rises by 3100 ppm/K and is high at
+* the slow corners, so A2 rises with temperature and at ss, where the transconductances fall.
+* XMD2 alone sets the gain below the XRS2 corner near 20 MHz and holds the relaxation mode down.
+XM2   D2  G2  VSS VSS sg13_lv_nmos w=34u l=0.13u ng=4   ; gm near 6.5 mS
+XMD2  D2  D2  VSS VSS sg13_lv_nmos w=5.8u l=0.13u ng=1
+XRS2  D2  DS2 VSS rsil w=0.5u l=150u                    ; about 2.1 kOhm at 27 C
+XCS2  DS2 VSS cap_cmim w=50u l=50u                       ; AC return of XRS2, 3.8 pF
+XP2   D2  VBP2 VDD VDD sg13_lv_pmos w=136u l=0.3u ng=34 ; 34 fingers of 4 um, 0.7 mA full, 0.47 mA economy
+XR2   D2  VDD G2  VSS sg13_lv_nmos w=0.15u l=14u        ; pseudo-resistor, G2 corner near 2 MHz
 XSU2A D2  D2  G2  VSS sg13_lv_nmos w=0.3u l=0.5u        ; same for G2
 XSU2B G2  G2  D2  VSS sg13_lv_nmos w=0.3u l=0.5u
 XCC2  D2  G3  cap_cmim w=20u l=20u                       ; coupling to stage 3
 
 * STAGE 3
-XM3   XO  G3  VSS VSS sg13_lv_nmos w=30u l=0.35u ng=8   ; gm near 5 mS at 0.6 mA, L for drain resistance
-XP3   XO  VBP3 VDD VDD sg13_lv_pmos w=136u l=0.3u ng=68 ; 34 load units, 0.6 mA full, 0.3 mA economy
-XR3   XO  VDD G3  VSS sg13_lv_nmos w=0.3u l=2u          ; pseudo-resistor, the high AC-coupling corner
-XCXO  XO  VSS cap_cmim w=15.5u l=15.5u                   ; 0.36 pF, widens the window and speeds growth
+XM3   XO  G3  VSS VSS sg13_lv_nmos w=30u l=0.35u ng=4   ; gm near 6 mS, L for drain resistance
+XP3   XO  VBP3 VDD VDD sg13_lv_pmos w=168u l=0.3u ng=42 ; 42 fingers of 4 um, 0.9 mA full, 0.45 mA economy
+XR3   XO  VDD G3  VSS sg13_lv_nmos w=0.3u l=2.5u        ; pseudo-resistor, the high AC-coupling corner
+XCXO  XO  VSS cap_cmim w=15u l=15u                       ; 0.34 pF, widens the window and speeds growth
 
 * BIAS DECOUPLING
 XCD1  VBP1 VDD cap_cmim w=36u l=36u
 XCD2  VBP2 VDD cap_cmim w=36u l=36u
 XCD3  VBP3 VDD cap_cmim w=36u l=36u
-
-* ESTIMATED WIRE LOADS
-CW1  D1  VSS 8f
-CW2  G2  VSS 4f
-CW3  D2  VSS 8f
-CW4  G3  VSS 4f
-CW5  XI  VSS 10f
-CW6  XO  VSS 10f
 .ends sculpin_amp

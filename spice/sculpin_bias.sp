@@ -9,19 +9,37 @@ XRC   IREF VGN VSS rppd w=1u l=13u                          ; 3.4 kOhm
 XCR1  VGN  IREF NR  VSS sg13_lv_nmos w=10u l=0.5u ng=1      ; cascode unit, wide for a knee of 0.12 to 0.16 V
 XCR2  VGN  IREF NR  VSS sg13_lv_nmos w=10u l=0.5u ng=1
 XMR1  NR   VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1         ; mirror unit, 1 um for matching and drain resistance
-XMR2  NR   VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1         ; two units carry the 50 uA reference
+XMR2  NR   VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1         ; four units carry the reference and both shares
+XCR3  VGN  IREF NR  VSS sg13_lv_nmos w=10u l=0.5u ng=1
+XCR4  VGN  IREF NR  VSS sg13_lv_nmos w=10u l=0.5u ng=1
+XMR3  NR   VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1
+XMR4  NR   VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1
+
+* SHARE PROPORTIONAL TO TEMPERATURE
+* A weak-inversion beta multiplier puts n UT ln 4 across XRB, and XPB3 adds 12 copies of its
+* current at the mirror input. XCB2 holds the drain of XNB2 near that of XNB1, since drain-induced
+* barrier lowering across 0.3 V would move the small difference voltage by some 10%. The mirror
+* itself starts the loop through XSB, so there is no zero-current state.
+XPB1  VPB  VPB  VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+XPB2  VNB  VPB  VDD VDD sg13_lv_pmos w=6u l=2u ng=1
+XNB1  VNB  VNB  VSS VSS sg13_lv_nmos w=20u l=1u ng=1
+XCB2  VPB  IREF VCB VSS sg13_lv_nmos w=20u l=0.5u ng=2
+XNB2  VCB  VNB  VRB VSS sg13_lv_nmos w=80u l=1u ng=4     ; four times XNB1
+XRB   VRB  VSS  VSS rppd w=1u l=36u                         ; about 9.5 kOhm
+XPB3  VGN  VPB  VDD VDD sg13_lv_pmos w=72u l=2u ng=12       ; 12 copies of XPB1
+XSB   VPB  VGN  VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1       ; start-up, under 1 uA
 
 * SUPPLY AND PROCESS COMPENSATION
-* XNV1 runs far above its zero-temperature-coefficient current, so its VGS (about 0.9 V) rises with
-* temperature and falls at fast process. XNV2 takes (VDD - VGS) / XRV, about 10 uA, from the mirror
-* input. The stage currents then fall with supply and at fast process and low resistance, and rise
-* slightly with temperature. The load units in the amplifier make up for the smaller leg current.
-XRV   VDD  VV   VSS rppd w=0.5u l=60u                         ; about 31 kOhm
-XNV1  VV   VV   VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
-XNV2  VGN  VV   VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
+* XNV1 runs far above its zero-temperature-coefficient current, so its VGS rises with temperature
+* and falls at fast process. XNV2 takes (VDD - VGS) / XRV, about 40 uA at 27 C, from the mirror
+* input. The stage currents then fall with supply, at fast process and at low resistance, and the
+* low resistance of the bcs corner here offsets the high share of XRB.
+XRV   VDD  VV   VSS rppd w=0.5u l=20u                         ; about 10 kOhm
+XNV1  VV   VV   VSS VSS sg13_lv_nmos w=1.2u l=1u ng=1
+XNV2  VGN  VV   VSS VSS sg13_lv_nmos w=1.2u l=1u ng=1
 
 * LEGS TO VBP1
-XC1A  VBP1 IREF N1A VSS sg13_lv_nmos w=10u l=0.5u ng=1      ; 25 uA a leg
+XC1A  VBP1 IREF N1A VSS sg13_lv_nmos w=10u l=0.5u ng=1      ; about 21 uA a leg
 XM1A  N1A  VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1
 XC1B  VBP1 IREF N1B VSS sg13_lv_nmos w=10u l=0.5u ng=1
 XM1B  N1B  VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1
@@ -31,6 +49,8 @@ XC2A  VBP2 IREF N2A VSS sg13_lv_nmos w=10u l=0.5u ng=1
 XM2A  N2A  VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1
 XC2B  VBP2 IREF N2B VSS sg13_lv_nmos w=10u l=0.5u ng=1
 XM2B  N2B  VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1
+XC2C  VBP2 VCS  N2C VSS sg13_lv_nmos w=10u l=0.5u ng=1      ; range leg, cascode gate switched
+XM2C  N2C  VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1
 
 * LEGS TO VBP3
 XC3A  VBP3 IREF N3A VSS sg13_lv_nmos w=10u l=0.5u ng=1
@@ -41,23 +61,18 @@ XM3B  N3B  VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1
 * RANGE SWITCH
 * The pass device is a PMOS alone. It carries no DC current, so VCS still settles to the full
 * cascode bias although its gate drive is only that bias (0.57 V at ff_cold).
-XINP  RANGEB RANGE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     ; minimum inverter, RANGE is static
+XINP  RANGEB RANGE VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1     ; minimum inverter
 XINN  RANGEB RANGE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XSWP  VCS  RANGEB IREF VDD sg13_lv_pmos w=2u l=0.13u ng=1     ; recharges VCS within a few ns
 XSWN  VCS  RANGEB VSS  VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   ; holds the range leg off in economy
 
 * PMOS DIODES
-XP1A  VBP1 VBP1 VDD VDD sg13_lv_pmos w=4u l=0.3u ng=2         ; amplifier load unit, 25 uA
-XP1B  VBP1 VBP1 VDD VDD sg13_lv_pmos w=4u l=0.3u ng=2
-XP2A  VBP2 VBP2 VDD VDD sg13_lv_pmos w=4u l=0.3u ng=2
-XP2B  VBP2 VBP2 VDD VDD sg13_lv_pmos w=4u l=0.3u ng=2
-XP3A  VBP3 VBP3 VDD VDD sg13_lv_pmos w=4u l=0.3u ng=2
-XP3B  VBP3 VBP3 VDD VDD sg13_lv_pmos w=4u l=0.3u ng=2
+XP1A  VBP1 VBP1 VDD VDD sg13_lv_pmos w=4u l=0.3u ng=1         ; one finger of the loads, one leg
+XP1B  VBP1 VBP1 VDD VDD sg13_lv_pmos w=4u l=0.3u ng=1
+XP2A  VBP2 VBP2 VDD VDD sg13_lv_pmos w=4u l=0.3u ng=1
+XP2B  VBP2 VBP2 VDD VDD sg13_lv_pmos w=4u l=0.3u ng=1
+XP2C  VBP2 VBP2 VDD VDD sg13_lv_pmos w=4u l=0.3u ng=1
+XP3A  VBP3 VBP3 VDD VDD sg13_lv_pmos w=4u l=0.3u ng=1
+XP3B  VBP3 VBP3 VDD VDD sg13_lv_pmos w=4u l=0.3u ng=1
 
-* ESTIMATED WIRE LOADS
-CW1   VBP1 VSS 5f                                             ; estimate, line to stage 1
-CW2   VBP2 VSS 5f                                             ; estimate, line to stage 2
-CW3   VBP3 VSS 5f                                             ; estimate, line to stage 3
-CW4   IREF VSS 4f                                             ; estimate, cascode gate line
-CW5   VCS  VSS 2f                                             ; estimate
 .ends sculpin_bias
