@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/sculpin.toml
 
-.PHONY: start test pytest signoff loop window preamp econ-rx9k blocks
+.PHONY: start test pytest signoff loop window loop-corners preamp econ-rx9k blocks
 
 # typical start-up transient, full range
 start:
@@ -27,14 +27,20 @@ loop:
 window:
 	$(PYTHON) doc/loop_window.py
 
-# economy range with the 8.95 kOhm resonator at the four corners
-econ-rx9k:
-	for corner in tt ss_cold ss_hot ff_cold; do signoff sim $(CONFIG) start_econ_rx9k --corner $$corner; done
+# preamplifier and loop figures of the full range over corners, with what-if references
+loop-corners: layout
+	$(PYTHON) doc/loop_corners.py
 
-# block testbenches at the four corners
-blocks:
-	for corner in tt ss_cold ss_hot ff_cold; do signoff sim $(CONFIG) bias_block --corner $$corner; done
-	for corner in tt ss_cold ss_hot ff_cold; do signoff sim $(CONFIG) squarer_block --corner $$corner; done
+# economy range with the 8.95 kOhm resonator at the four corners
+econ-rx9k: layout
+	signoff sim $(CONFIG) start_econ_rx9k --corner $(CORNERS) --samples 0 -j $(CORES) --out $(SWEEP)_econ_rx9k
+
+# block testbenches at the four corners; squarer_block at 20 and 300 mV on XI
+blocks: layout
+	signoff sim $(CONFIG) bias_block squarer_rest squarer_rail preamp --corner $(CORNERS) --samples 0 \
+		-j $(CORES) --out $(SWEEP)_blocks
+	signoff sim $(CONFIG) squarer_block --corner $(CORNERS) --at xi_amp=20m,300m --samples 0 \
+		-j $(CORES) --out $(SWEEP)_squarer
 
 # preamplifier gain, lag and poles of both ranges at typical
 preamp:
@@ -46,24 +52,25 @@ CORES ?= $(shell nproc)
 SWEEP ?= build/sweep
 SEEDS ?= 4
 CROSSINGS = ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs
+CORNERS = tt,ss_cold,ss_hot,ff_cold
 
 .PHONY: mismatch-300 duty-mismatch crossings range-switch
 
 # full-range loop gain over 300 mismatch seeds at ss_cold
-mismatch-300:
+mismatch-300: layout
 	signoff sim $(CONFIG) loop_full --corner ss_cold --samples 300 -j $(CORES) --out $(SWEEP)_mismatch_300
 
 # duty cycle of both ranges over SEEDS mismatch seeds at ss_cold, beside the nominal record
-duty-mismatch:
+duty-mismatch: layout
 	signoff sim $(CONFIG) start_full start_econ --corner ss_cold --samples $(SEEDS) -j $(CORES) --out $(SWEEP)_duty_mismatch
 
 # each block's shortest testbench at the crossing corners, without the mismatch row
-crossings:
+crossings: layout
 	signoff sim corners/crossings.toml loop_full loop_econ stability bias_block squarer_block \
 		--corner $(CROSSINGS) --samples 0 -j $(CORES) --out $(SWEEP)_crossings
 
 # RANGE toggled while running; both corners run even if the first fails
-range-switch:
+range-switch: layout
 	status=0; \
 	signoff sim $(CONFIG) range_switch --corner tt --out $(SWEEP)_range_switch_tt || status=1; \
 	signoff sim $(CONFIG) range_switch --corner ss_hot --out $(SWEEP)_range_switch_ss_hot || status=1; \

@@ -173,3 +173,74 @@ clock_quiet_edges = 0. start_full at tt and ff_cold did not start with the ampli
 tree on that day, and CLK stayed quiet for the whole record. A start_full run at tt with the earlier
 amplifier and the final squarer started at 2.31 us with clock_quiet_edges = 0, where the squarer
 without the detector had given 389.
+
+Full-range loop gain over the corners
+-------------------------------------
+
+The first build held the stage currents at the 50 uA reference, and its full range read 6.27,
+6.99, 3.94 dB and no growth (rising crossing +2.1 dB) at tt, ss_cold, ss_hot and ff_cold. The gap
+between the crossings is 8 to 8.8 dB, so G0 must stay within about 2 dB over the corners. The
+corner analysis (`make loop-corners`, the loop analysis note) split the spread into temperature
+(2.9 dB at tt), supply (0.9 dB), process and passives, and showed that a bench reference
+proportional to absolute temperature would fit with a common shift of +1.2 to +1.6 dB, while the
+same reference inversely proportional to the rppd sheet resistance would not. Every rppd-set share
+is low at ss_cold (wcs) and high at ff_cold (bcs), two corners of the same temperature. Three
+attempts were built, each measured with loop_full at the four corners (signoff sim):
+
+- Attempt 1, schematic: a Widlar share fed by the reference and added at the mirror input, and
+  the stage 3 pseudo-resistor lengthened from 0.8 to 2 um for the XO load. 6.13, 5.74, 3.42 dB
+  and no growth at ff_cold (+1.25 dB). The Widlar current rose only 22% from -20 to 85 C, half the
+  mirror input carried it, and its rppd spread fell on the wrong side.
+- Attempt 2, schematic: a compensation share that takes (VDD - VGS) / R from the mirror input,
+  with a MOS diode far above its zero-temperature-coefficient point. The stage currents then fall
+  with supply and at fast process, and the supply part of the spread fell from 1.0 to 0.4 dB.
+  6.10, 7.20, 4.58 and 7.14 dB (rising crossing -0.43 dB). Extracted, the same netlist read 4.95,
+  6.14, 3.26 and 6.21 dB: the drawn wiring costs 1.1 to 1.3 dB.
+- Attempt 3, extracted: a weak-inversion beta multiplier adds a share proportional to
+  temperature, a stronger compensation share takes back its process and resistor spread, and the
+  stage 2 load at 603 MHz is mostly silicided poly, whose +3100 ppm/K and high wcs value raise A2
+  where the transconductances fall. The spread over the four corners fell to 0.6 to 1.1 dB. The
+  silicided load adds about 10 degrees of lag at D2, which narrowed the gap to 7.8 to 8.8 dB and
+  brought the ring mode down to 6.3 dB at ss_cold. Loop gain and growth rate then pull apart: at
+  6.5 dB and -1.4 dB the full range at tt grew by only 4.3 times every 0.5 us and had not settled
+  after 4.5 us. The final sizing sits lower, near 6.0 dB and -2.3 dB at tt, to start within the
+  record, which leaves ss_hot and ff_cold under 6 dB (README results table).
+
+loop_gain_full stays on the pending list with these figures.
+
+Bias settling at ss_cold
+------------------------
+
+In a start_full record at ss_cold with the squarer removed (scratch copy, schematic), D1 stayed
+railed near 1 V until 0.3 us and settled only at 1.2 us, the seed fell to 2.5 nV and the envelope
+turned to growth at 2.0 us. The diode pair across XR1 needs a threshold plus body effect, about
+0.6 V at ss_cold, so it stops when D1 is still 0.35 V above XI, and XR1 then carries only tens of
+nA. A wider pair changed nothing. A PMOS from D1 to XI with its gate on VBP1 now conducts whenever
+D1 is a threshold above VBP1, which only a railed D1 reaches, and one more does the same for G2.
+In the same scratch run D1 settled by 0.7 us, the seed stayed above 38 nV and growth began at
+1.0 us. With the final stage 2 pseudo-resistor (14 um, kept long for the relaxation margin) G2
+still settles late at ss_cold, and the full range there turns to growth near 2.5 us.
+
+Extracted transients over their time-out
+----------------------------------------
+
+The first start_full and start_econ runs of the extracted core did not finish within 10 minutes.
+Magic extracts every finger as a device, so the core had 353 MOS devices against 78 in the
+schematic, and a 0.3 us record took 46 s against 11 s with the same time steps. The PMOS loads now
+use 4 um fingers like the bias diodes (narrower fingers against wider diodes had moved the mirror
+ratio by 12%), which brought the count to 211, and the transient benches have a 25 minute limit.
+
+Economy current over its limit
+------------------------------
+
+With the compensated bias and the larger loads the economy range drew 2.26 mA at tt (op_idd
+scratch bench, extracted), against the 2.0 mA limit, because RANGE halved only stage 3. One of
+three legs to VBP2 is now a range leg too, so stage 2 runs at two thirds in economy. Halving it
+instead brought the economy ring mode to 5.5 dB at ss_cold.
+
+Economy ring mode at ss_cold
+----------------------------
+
+With the stage 2 range leg the economy ring mode near 820 MHz read 5.6 dB at ss_cold (stability,
+extracted). The economy diode of stage 1 went from 0.6 to 0.9 um, which moves the lag pole up in
+economy, and the margin rose to 6.3 dB.

@@ -37,7 +37,7 @@ XMD2  D2  D2  VSS VSS sg13_lv_nmos w=5.8u l=0.13u ng=1
 XRS2  D2  DS2 VSS rsil w=0.5u l=150u                    ; about 2.1 kOhm at 27 C
 XCS2  DS2 VSS cap_cmim w=50u l=50u                       ; AC return of XRS2, 3.8 pF
 XP2   D2  VBP2 VDD VDD sg13_lv_pmos w=136u l=0.3u ng=34 ; 34 fingers of 4 um, 0.7 mA full, 0.47 mA economy
-XR2   D2  VDD G2  VSS sg13_lv_nmos w=0.15u l=14u        ; pseudo-resistor, G2 corner near 2 MHz
+XR2   D2  VDD G2  VSS sg13_lv_nmos w=0.15u l=11u        ; pseudo-resistor, G2 corner near 3 MHz
 XSU2A D2  D2  G2  VSS sg13_lv_nmos w=0.3u l=0.5u        ; same for G2
 XSU2B G2  G2  D2  VSS sg13_lv_nmos w=0.3u l=0.5u
 XCC2  D2  G3  cap_cmim w=20u l=20u                       ; coupling to stage 3
