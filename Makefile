@@ -69,23 +69,35 @@ crossings: layout
 	signoff sim corners/crossings.toml loop_full loop_econ stability bias_block squarer_block \
 		--corner $(CROSSINGS) --samples 0 -j $(CORES) --out $(SWEEP)_crossings
 
-# RANGE toggled while running; both corners run even if the first fails
+# RANGE toggled while running, at tt and ss_hot side by side
 range-switch: layout
-	status=0; \
-	signoff sim $(CONFIG) range_switch --corner tt --out $(SWEEP)_range_switch_tt || status=1; \
-	signoff sim $(CONFIG) range_switch --corner ss_hot --out $(SWEEP)_range_switch_ss_hot || status=1; \
-	exit $$status
+	signoff sim $(CONFIG) range_switch --corner tt,ss_hot -j $(CORES) --out $(SWEEP)_range_switch
 
 # LAYOUT
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 DRAWN = sculpin_amp sculpin_bias
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png plots
 
+# The kit's PCell library writes preprocessed code under TMPDIR by a fixed name, and two KLayout
+# runs at once (planted faults, sweeps) broke each other's PCells, so each run gets its own.
 layout:
 	mkdir -p build/gds
-	for cell in $(DRAWN); do $(KLAYOUT_RUN) layout/$$cell.py || exit 1; done
+	for cell in $(DRAWN); do \
+		tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_RUN) layout/$$cell.py; status=$$?; \
+		rm -rf $$tmp; [ $$status = 0 ] || exit 1; \
+	done
+
+# the XI envelope of start_full at ss_cold in the loop analysis note, from the last sign-off run;
+# needs matplotlib
+WAVE ?= build/signoff/sculpin/spec/start_full/ss_cold/wave.txt
+plots:
+	$(PYTHON) doc/plots.py $(WAVE) doc/xi_envelope_ss_cold.png --vdd 1.08 \
+		--title "start_full, ss_cold, extracted core, sign-off run"
 
 # doc/layout_amp.png and doc/layout_bias.png, which are committed
 layout-png: layout
-	for cell in $(DRAWN); do $(KLAYOUT_RUN) layout/png.py -rd cell=$$cell || exit 1; done
+	for cell in $(DRAWN); do \
+		tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_RUN) layout/png.py -rd cell=$$cell; status=$$?; \
+		rm -rf $$tmp; [ $$status = 0 ] || exit 1; \
+	done

@@ -19,9 +19,9 @@ RRANGE rsrc range 1k
 XDUT iref range vbp1 vbp2 vbp3 vddb 0 sculpin_bias
 
 * AMPLIFIER LOADS
-XL1 d1 vbp1 vddr vddr sg13_lv_pmos w=64u l=0.3u ng=32
-XL2 d2 vbp2 vddr vddr sg13_lv_pmos w=112u l=0.3u ng=56
-XL3 d3 vbp3 vddr vddr sg13_lv_pmos w=96u l=0.3u ng=48
+XL1 d1 vbp1 vddr vddr sg13_lv_pmos w=120u l=0.3u ng=30
+XL2 d2 vbp2 vddr vddr sg13_lv_pmos w=136u l=0.3u ng=34
+XL3 d3 vbp3 vddr vddr sg13_lv_pmos w=168u l=0.3u ng=42
 VD1 d1 0 0.6
 VD2 d2 0 0.6
 VD3 d3 0 0.6

@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, and a second set of
-cases came from another reading of the plan and the specification. Each finding below has its
-failing case, its severity, what was done and the bench or run that covers it. Status is at the
-first transistor-level build of the whole macro, on the schematic netlist with estimated wire
-loads. Corner figures are from the sign-off run of the CI run of commit 72edb93 (2026-12-25), and
-gains, poles and node resistances from the preamp testbench at tt, unless another run is named.
+cases came from another reading of the plan and the specification. The first transistor build was
+then reviewed again (findings D1 to D10). Each finding below has its failing case, its severity,
+what was done and the bench or run that covers it. Rows R1 to C4 describe the first build, on the
+schematic with estimated wire loads (CI run of commit 72edb93), unless a later run is named. Rows
+D1 to D10 describe the present build, whose amplifier and mirror are drawn and simulated
+extracted. Their corner figures are from the sign-off run of the CI run of commit @CIA@ unless
+another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -123,26 +125,104 @@ gains, poles and node resistances from the preamp testbench at tt, unless anothe
        ss_cold (stability on that earlier build). A2 is now fixed.
      - stability at the four corners (lowest margin 7.0 dB).
 
+   * - D1
+     - The squarer free-runs at 94 to 496 MHz with XI at rest and locks to XI only at 10 to 20 mV.
+     - blocker
+     - The loop was the local rail: stage 1's trip point follows the rail while XI does not, and
+       the rail loop crossed 0 degrees at +4.3 to +13.6 dB. Stage 4 now has its own filtered rail,
+       the coupling corners of stages 2 to 4 sit near 150 MHz, an RC hold keeps the driver off
+       through power-up, and an amplitude detector enables the driver only once D3 swings past the
+       trip of a skewed replica (failure notes). The detector leaves CLK quiet up to 17 mV on XI at
+       ss_cold in scratch runs, so the 20 mV floor has little margin there.
+     - clock_quiet_full and clock_quiet_econ, 0 edges at every corner. squarer_rest (4 us at rest,
+       then 1 mV) and squarer_rail (margin 13.6 to 21.4 dB) at the four corners, `make blocks`.
+   * - D2
+     - The full-range loop gain falls 2.9 dB from -20 to 85 C at a fixed reference.
+     - blocker
+     - A weak-inversion beta multiplier adds a share proportional to temperature at the mirror
+       input, and silicided poly makes most of the stage 2 load at 603 MHz, so A2 rises with
+       temperature. Three attempts are recorded in the failure notes. The temperature part of the
+       spread is now under 0.5 dB (loop analysis note), but loop_gain_full reads 5.8 dB at ss_hot
+       and 5.0 dB at ff_cold, and stays on the pending list.
+     - loop_full at the four corners, `make loop-corners`, `make crossings`.
+   * - D3
+     - A slope set by one rppd brings its 10% spread into G0, low at ss_cold and high at ff_cold.
+     - blocker
+     - The corner analysis confirms it: a reference proportional to temperature fits with a common
+       shift of G0, the same over the rppd sheet resistance does not. The beta multiplier's rppd
+       spread is offset by a compensation share that takes (VDD - VGS) / R from the mirror input,
+       whose low resistance at bcs cuts the stage currents. The MIM spread moves G0 by 0.3 dB.
+     - `make loop-corners` (what-if corners) and `make crossings` (passives against transistors).
+   * - D4
+     - The window closes at fast process through the load that stage 3's drain-gate feedback puts
+       on XO, and a longer pseudo-resistor there loses the relaxation margin.
+     - major
+     - The stage 3 pseudo-resistor is 2.5 um (0.8 um in the first build) and the relaxation margin
+       is held by the stage 2 corner. The gap at ff_cold is 8.3 dB extracted, against 7.0 dB on the
+       first schematic. The relaxation and ring margins stay at 6 dB or more at every corner.
+     - loop_full and stability at the four corners.
+   * - D5
+     - At ss_cold the stage biases settle late, the seed decays to nanovolts and growth begins only
+       near 2.7 us.
+     - major
+     - A PMOS from D1 to XI and one from D2 to G2, gated by VBP1 and VBP2, conduct only while a
+       drain is railed high. In a scratch run D1 then settled by 0.7 us instead of 1.2 us. G2 still
+       settles late at ss_cold, where the full range turns to growth near 2 us (growth_us) and has
+       not settled within the 4.5 us record. Economy starts in 2.9 us there.
+     - growth_us beside startup_us in start_full and start_econ, the XI envelope of start_full at
+       ss_cold in the loop analysis note.
+   * - D6
+     - A degenerated leg cannot carry the range switch, and a plain leg keeps the temperature fall.
+     - major
+     - The shares are added at the mirror input, so every cascoded leg, the range legs included,
+       inherits them. The range legs of VBP2 and VBP3 are switched at their cascode gates.
+     - loop_econ at the four corners, bias_block (`make blocks`).
+   * - D7
+     - The squarer's own loops cross no probe, and a short quiet-clock testbench misses them.
+     - major
+     - The filtered rail is a port of sculpin_squarer (VDDS), and squarer_rail breaks the loop
+       there with an inductor and a capacitor. The start-up records count CLK edges over the whole
+       4.5 us.
+     - squarer_rail and squarer_rest at the four corners, clock_quiet_full and clock_quiet_econ.
+   * - D8
+     - RANGE has never been changed while running.
+     - minor
+     - None needed in the circuit. The range_switch testbench switches full to economy at 4 us and
+       back at 6 us with the full-range resonator, results in the table below.
+     - `make range-switch` at tt and ss_hot.
+   * - D9
+     - A configuration that lists one block stops with an unknown subcircuit.
+     - minor
+     - loop_full and loop_econ include every leaf schematic.
+     - signoff/sculpin_amp.toml and signoff/sculpin_bias.toml in CI.
+   * - D10
+     - The own script for LU.b and the wide-metal spacing never clears.
+     - minor
+     - Not adopted. The kit's DRC deck in sign-off judges both rules on the drawn blocks (0 errors),
+       and the project writes no second checker of a check that sign-off makes. The item stays on
+       the pending list with that reason.
+     - drc of both drawn-block configurations, and the planted layout fault (a dropped Via2 under
+       the capacitor bottom plates), which fails lvs.
+
+Recorded runs
+-------------
+
+@RUNS@
+
 Budget lines not kept
 ---------------------
 
-The plan's budget table is a set of design targets, not limits. Where the circuit departs from it:
+The plan's budget table is a set of design targets, not limits. Where the present build departs
+from it (CI run of commit @CIA@ unless another run is named):
 
-- Stage 2 runs at 0.7 mA, not 0.5 mA, to keep the D2 node fast (sizing comment in the amplifier
-  netlist; the second pole sits near 1.9 GHz in the loop analysis note's node table).
-- The full range sits at 6.27 dB and -1.98 dB at tt, not 7.2 and -1.2 dB, since growth was too slow
-  near the top of the window (failure notes). The economy range reads 12.2 dB, not 14 dB (C3).
-- Supply current at tt is 2.08 mA in the full range and 1.76 mA in economy, against design targets
-  of 2.0 and 1.6 mA and limits of 3.2 and 2.0 mA (start_full and start_econ, CI run of commit
-  72edb93).
-- The worst start-up is 2.34 us in economy (ss_cold), inside the 2.4 us line, but the full range
-  does not start within the record at ss_cold or ff_cold (pending list).
-
-Cases not yet covered
----------------------
-
-- Duty cycle under mismatch was not simulated. The squarer is now AC coupled stage by stage, and a
-  5 mV offset at its only DC-coupled stage moved the duty cycle by less than 0.6 points at 20 mV
-  on XI (squarer_block, single runs with a deliberate offset in a scratch copy).
-- The crossings of slow and cold, fast and hot at low supply, and passives against transistors have
-  not been run for any block.
+- Stage currents are 0.63, 0.71 and 0.9 mA in the full range at 27 C (0.63, 0.47 and 0.45 mA in
+  economy), not 0.4, 0.7 and 0.6 mA, to win back the 1.1 to 1.3 dB that the drawn wiring costs.
+  The bias block draws about 0.3 mA with its two shares. Supply current at tt is @IDDF@ mA full and
+  @IDDE@ mA economy against limits of 3.2 and 2.0 mA.
+- The full range sits at @LFTT@ dB and @RFTT@ dB at tt, low in its window, since at 6.5 dB and
+  -1.4 dB it grew too slowly to settle within the record (failure notes). Its corner spread is
+  about 1 dB, not 2, but the gap between the crossings is only 8.3 to 8.8 dB, so ss_hot and
+  ff_cold read under 6 dB (pending list).
+- Economy reads 7.1 to 8.5 dB, not 9 dB or more, since its stage 2 current is cut to meet 2.0 mA.
+- The ring-mode margin at ss_cold is @STAB@ dB, under the 7 dB line.
+- The biases at ss_cold do not settle within 0.7 us (D5).

@@ -244,3 +244,14 @@ Economy ring mode at ss_cold
 With the stage 2 range leg the economy ring mode near 820 MHz read 5.6 dB at ss_cold (stability,
 extracted). The economy diode of stage 1 went from 0.6 to 0.9 um, which moves the lag pole up in
 economy, and the margin rose to 6.3 dB.
+
+PTAT share that started late at ss_cold
+---------------------------------------
+
+Its first start-up device, a long NMOS from VPB to VSS gated by the mirror's own gate line, was
+barely on at ss_cold. In bias_block at ss_cold (extracted mirror, commit 847f053) the stage 1 load
+carried 0.15 mA at 1.4 us against 0.56 mA at tt, and the economy leg current at 2.4 us was above
+the full one, so the loop was still starting. The same device left an offset current in the loop
+at the other corners. XSB is now gated by a node that a weak PMOS pulls up and a copy of the loop's
+NMOS pulls down, so it works only until the loop current flows. The bias settles within 0.2 to
+0.42 us at the four corners (bias_block, scratch copy of the final netlist).

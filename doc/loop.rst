@@ -135,3 +135,108 @@ The full range is centred lower than the plan's 7.2 dB. At 7.6 dB and -1.0 dB th
 too slowly to settle within the testbench, and the gap between the crossings in the circuit is
 8.3 dB, so about 6.3 dB and -2.0 dB is the compromise between the loop-gain row and start-up. The
 corner results are in the README.
+
+Corners of the drawn core
+-------------------------
+
+The first build held the stage currents at the fixed reference, and its full range moved by 6 dB
+over the corners while the gap between the crossings is about 8.5 dB. `make loop-corners`
+(`doc/loop_corners.py`) runs the preamp and loop testbenches at the sign-off corners, at corners
+that move one parameter from tt, and at what-if corners where the bench reference is scaled with
+absolute temperature, alone or also over the rppd sheet resistance. Its figures below are from a
+run on the extracted core of the present build (`make loop-corners` on 2026-12-25, the netlists of
+the CI run of commit @CIA@).
+
+::
+
+    full range, preamp testbench (A at 603 MHz, lags in degrees, poles in MHz, Y21 and gm3 in mS, XO as resistance and capacitance at 603 MHz)
+    corner          a1_603  lag1_deg pole1_mhz    a2_603  lag2_deg pole2_mhz    gm3_ms    y21_ms   y21_deg  rxo_kohm    cxo_ff
+    tt               4.189    50.343   475.200     2.726    25.636  1256.800     6.007    49.774   104.125     1.249   689.242
+    ss_cold          4.069    53.269   407.789     2.745    27.738  1156.410     5.986    50.208    99.044     1.332   734.900
+    ss_hot           4.225    48.567   511.253     2.885    26.284  1229.560     5.629    51.240   105.208     1.248   737.103
+    ff_cold          3.987    52.730   431.446     2.434    25.034  1280.080     5.945    40.518   102.286     1.225   635.216
+    tt_cold          3.971    53.320   414.366     2.574    26.580  1201.380     5.974    44.505   100.068     1.290   685.500
+    tt_hot           4.325    47.123   549.039     2.815    24.588  1323.710     5.890    51.801   108.435     1.194   693.283
+    tt_low           4.244    48.970   505.240     2.734    25.225  1292.880     6.198    52.146   106.005     1.183   696.030
+    tt_high          4.101    51.523   450.366     2.699    26.079  1223.350     5.792    46.582   102.408     1.305   682.968
+    ss_typical       4.256    51.693   445.377     2.794    26.430  1220.470     5.825    50.400   102.044     1.318   694.730
+    ff_typical       4.246    49.019   505.016     2.721    24.714  1305.280     6.203    51.727   106.362     1.176   683.639
+    tt_wcs           4.067    51.234   451.361     2.776    26.776  1187.110     5.868    49.473   101.899     1.309   724.083
+    tt_bcs           4.334    49.084   506.232     2.665    24.362  1347.650     6.186    50.076   106.882     1.179   654.235
+
+    loop_full at the sign-off corners
+    corner                gain_db  rise_db    gap
+    tt                       6.04    -2.27   8.31
+    ss_cold                  6.05    -2.78   8.83
+    ss_hot                   5.79    -2.51   8.30
+    ff_cold                  5.01    -3.26   8.28
+    a common G0 shift of +1.49 to +1.77 dB meets the targets at every corner
+
+    loop_full, one parameter moved from tt
+    corner                gain_db  rise_db    gap
+    tt                       6.04    -2.27   8.31
+    tt_cold                  5.43    -3.27   8.70
+    tt_hot                   5.88    -1.75   7.62
+    tt_low                   6.10    -1.81   7.92
+    tt_high                  5.78    -2.79   8.57
+    ss_typical               6.30    -2.26   8.57
+    ff_typical               6.14    -1.73   7.87
+    tt_wcs                   5.86    -2.82   8.68
+    tt_bcs                   6.04    -1.55   7.59
+
+    what-if: bench reference proportional to absolute temperature
+    corner                gain_db  rise_db    gap
+    tt_ptat                  6.04    -2.27   8.31
+    ss_cold_ptat             4.59    -4.30   8.88
+    ss_hot_ptat              6.33    -1.28   7.61
+    ff_cold_ptat             3.41    -5.35   8.76
+    no common G0 shift: every corner needs at least +3.09 dB and at most +0.78 dB
+
+    what-if: the same, also inversely proportional to the rppd sheet resistance
+    corner                gain_db  rise_db    gap
+    tt_ptat_rppd             6.04    -2.27   8.31
+    ss_cold_ptat_rppd        3.67    -5.11   8.78
+    ss_hot_ptat_rppd         6.07    -1.96   8.02
+    ff_cold_ptat_rppd        4.44    -4.07   8.51
+    no common G0 shift: every corner needs at least +2.83 dB and at most +1.46 dB
+
+The single-parameter rows show what each cause costs. With the fixed reference the temperature
+part was 2.9 dB and the supply part 0.9 dB (first build). On the schematic of commit ec55bf0, which
+had only the supply compensation, the same script found that a bench reference proportional to
+absolute temperature would fit with a common shift of +1.2 to +1.6 dB, while the same reference
+over the rppd sheet resistance would not (it needed at least +1.9 dB and at most +1.0 dB). A slope
+set by one rppd is low at ss_cold (wcs) and high at ff_cold (bcs), two corners of the same
+temperature. On the present circuit, which already carries a share proportional to temperature,
+the what-if rows over-compensate and only show the direction. The present circuit attacks each
+cause apart:
+
+- A weak-inversion beta multiplier adds a share proportional to temperature at the mirror input,
+  about 60% of the stage current at 27 C.
+- A compensation share, (VDD - VGS) / R of a MOS diode far above its zero-temperature-coefficient
+  point, is taken from the mirror input. It falls with supply and rises at fast process and at the
+  low resistance of bcs, which offsets the resistor spread of the first share.
+- Silicided poly makes most of the stage 2 load at 603 MHz. Its +3100 ppm/K and its high wcs value
+  raise A2 where the transconductances fall.
+
+The spread over the four sign-off corners is now about 1 dB, and a common shift of G0 by +1.5 to
++1.8 dB would meet the design targets (6.5 to 8 dB, rising crossing at -0.5 dB or less) at all
+four. The price is the silicided load's extra lag at D2 (lag2 near 25 degrees against 16 in the
+first build), which narrows the gap to 8.3 to 8.8 dB and lowers the ring-mode margin. Growth slows
+towards the top of the window, and at 6.5 dB and -1.4 dB the full range did not settle within the
+4.5 us record (failure notes), so it is centred near 6.0 dB and -2.3 dB at tt, and ss_hot and
+ff_cold read under 6 dB.
+
+Start-up at ss_cold
+-------------------
+
+The XI envelope of start_full at ss_cold, extracted core, from the sign-off run of the CI run of
+commit @CIA@ (`make plots`):
+
+.. image:: xi_envelope_ss_cold.png
+
+The ramp leaves about 0.1 mV on XI, which decays while the stage biases settle. The gated PMOS
+across each drain-gate pair brings D1 to its bias within about 0.7 us, but G2, dragged down
+through the coupling capacitor as D1 falls, recovers only through its pseudo-resistor, and the
+envelope turns to growth near 2 us. It then grows by about 25 times every 0.5 us, too late to
+settle within the record. CLK stays low throughout, since the squarer's detector holds the driver
+off below a few millivolts on XI.

@@ -18,8 +18,9 @@ XMR4  NR   VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1
 * SHARE PROPORTIONAL TO TEMPERATURE
 * A weak-inversion beta multiplier puts n UT ln 4 across XRB, and XPB3 adds 12 copies of its
 * current at the mirror input. XCB2 holds the drain of XNB2 near that of XNB1, since drain-induced
-* barrier lowering across 0.3 V would move the small difference voltage by some 10%. The mirror
-* itself starts the loop through XSB, so there is no zero-current state.
+* barrier lowering across 0.3 V would move the small difference voltage by some 10%. XSB pulls the
+* loop out of its zero-current state until XSU1 sees the loop current. A start-up device gated by
+* the mirror itself left the loop near zero current for over 2 us at ss_cold.
 XPB1  VPB  VPB  VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 XPB2  VNB  VPB  VDD VDD sg13_lv_pmos w=6u l=2u ng=1
 XNB1  VNB  VNB  VSS VSS sg13_lv_nmos w=20u l=1u ng=1
@@ -27,14 +28,16 @@ XCB2  VPB  IREF VCB VSS sg13_lv_nmos w=20u l=0.5u ng=2
 XNB2  VCB  VNB  VRB VSS sg13_lv_nmos w=80u l=1u ng=4     ; four times XNB1
 XRB   VRB  VSS  VSS rppd w=1u l=36u                         ; about 9.5 kOhm
 XPB3  VGN  VPB  VDD VDD sg13_lv_pmos w=72u l=2u ng=12       ; 12 copies of XPB1
-XSB   VPB  VGN  VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1       ; start-up, under 1 uA
+XSB   VPB  SU   VSS VSS sg13_lv_nmos w=1u l=1u ng=1          ; start-up, off once the loop runs
+XSU1  SU   VNB  VSS VSS sg13_lv_nmos w=10u l=1u ng=1         ; half of XNB1, pulls SU down
+XSU2  SU   VSS  VDD VDD sg13_lv_pmos w=0.15u l=20u ng=1      ; well under a microamp, pulls SU up
 
 * SUPPLY AND PROCESS COMPENSATION
 * XNV1 runs far above its zero-temperature-coefficient current, so its VGS rises with temperature
 * and falls at fast process. XNV2 takes (VDD - VGS) / XRV, about 40 uA at 27 C, from the mirror
 * input. The stage currents then fall with supply, at fast process and at low resistance, and the
 * low resistance of the bcs corner here offsets the high share of XRB.
-XRV   VDD  VV   VSS rppd w=0.5u l=20u                         ; about 10 kOhm
+XRV   VDD  VV   VSS rppd w=0.5u l=24u                         ; about 12.5 kOhm
 XNV1  VV   VV   VSS VSS sg13_lv_nmos w=1.2u l=1u ng=1
 XNV2  VGN  VV   VSS VSS sg13_lv_nmos w=1.2u l=1u ng=1
 

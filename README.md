@@ -4,9 +4,11 @@ sculpin is a sustaining-amplifier hard macro for a radio's on-chip frequency ref
 603 MHz CMOS SAW resonator oscillating and squares the swing into a clock. It is built from IHP
 SG13G2 sg13_lv MOS for 1.08 to 1.32 V and -20 to 85 C. The amplifier is a three-stage
 moderate-inversion Pierce: two diode-loaded stages form a preamplifier with a deliberate lag, and a
-third drives the resonator. A cascoded mirror biases the stages from a 50 uA reference, and a pin
-selects the full range (resonator Rx 8.95 kOhm) or the economy range (Rx up to 3 kOhm, less
-current). A self-biased squarer drives CLK into 20 fF.
+third drives the resonator. A cascoded mirror biases the stages from a 50 uA reference plus a share
+proportional to temperature, less a share that falls with supply, and a pin selects the full range
+(resonator Rx 8.95 kOhm) or the economy range (Rx up to 3 kOhm, less current). A self-biased
+squarer drives CLK into 20 fF once XI swings by a few millivolts. The amplifier and the mirror are
+drawn from the kit's PCells by two short KLayout scripts and simulated extracted.
 
 ```
               IREF   RANGE                              resonator (testbench model)
@@ -36,78 +38,89 @@ current). A self-biased squarer drives CLK into 20 fF.
 
 ## Results
 
-Every figure below is from the sign-off run (`signoff run signoff/sculpin.toml` in `.ci/run`) of
-the CI run on a clean clone of commit 72edb93 on 2026-12-25, on the schematic netlist (transistors
-with estimated wire loads, no layout yet), from the testbench in the second column at the corner
-named in the column. The CI run of commit 24597c2 gave the same figures. The corners are tt (1.2 V, 27 C),
-ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). A dash means the bench
-printed no figure, and the reason is on the pending list.
+Every figure below is from the sign-off run (`make test` in `.ci/run`) of the CI run on a clean
+clone of commit @CIA@ on 2026-12-25, with the amplifier and the mirror extracted from their drawn
+layouts (capacitance only) and the squarer as a schematic. The corners are tt (1.2 V, 27 C),
+ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). A dash means that the
+testbench printed no figure, and the reason is on the pending list.
+
+Loop gain at the falling and rising zero-phase crossings (loop_full, loop_econ), schematic beside
+extracted. The schematic column is a `signoff sim --schematic` run of the same commit, whose
+netlists carry no wire loads since the blocks were drawn:
+
+| range, crossing | netlist | tt | ss_cold | ss_hot | ff_cold | limit |
+|---|---|---|---|---|---|---|
+@LOOPTABLE@
+
+The other figures, extracted core:
 
 | figure | testbench | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| full range, gain_db (falling crossing) | loop_full | 6.27 dB | 6.99 dB | 3.94 dB | - | at least 6 dB |
-| full range, rise_db (rising crossing) | loop_full | -1.98 dB | -1.74 dB | -4.90 dB | +2.10 dB | below 0 dB to grow |
-| economy, gain_db (Rx 3 kOhm) | loop_econ | 12.16 dB | 12.68 dB | 9.31 dB | 14.95 dB | at least 6 dB |
-| economy, rise_db | loop_econ | -7.79 dB | -6.72 dB | -9.67 dB | -5.65 dB | below 0 dB to grow |
-| least gain_db over 30 mismatch seeds | loop_full | | 6.23 dB | | | at least 3 dB |
-| spurious-mode margin, full / economy | stability | 8.95 / 8.68 dB | 7.49 / 7.01 dB | 9.61 / 9.27 dB | 8.54 / 8.10 dB | at least 6 dB |
-| start-up, full range | start_full | 2.68 us | - | 1.92 us | - | at most 3 us |
-| start-up, economy | start_econ | 1.22 us | 2.34 us | 1.57 us | 1.72 us | at most 3 us |
-| frequency, full range | start_full | 602.48 MHz | - | 601.86 MHz | - | 600 to 606 MHz |
-| frequency, economy | start_econ | 602.44 MHz | 602.47 MHz | 602.26 MHz | 602.65 MHz | 600 to 606 MHz |
-| XI amplitude (peak), full / economy | start_full, start_econ | 32.7 / 34.7 mV | - / 28.0 mV | 28.3 / 31.3 mV | - / 37.1 mV | at least 20 mV to count |
-| CLK duty cycle, full range | start_full | 50.53% | - | 49.91% | - | 45 to 55% |
-| CLK duty cycle, economy | start_econ | 50.43% | 52.11% | 50.00% | 49.98% | 45 to 55% |
-| supply current, full range | start_full | 2.08 mA | | | | at most 3.2 mA at tt |
-| supply current, economy | start_econ | 1.76 mA | | | | at most 2.0 mA at tt |
-| pushing, 1.08 to 1.32 V (stretch) | pushing | 377 ppm | | | | at most 300 ppm |
-| phase noise at 1 MHz, Leeson estimate (stretch) | noise | -130.8 dBc/Hz | - | -127.2 dBc/Hz | - | at most -110 dBc/Hz |
+@FIGTABLE@
 
-The full range is outside its growth window at ff_cold (rise_db above 0 dB), so the start-up, noise
-and loop testbenches give no figure there, and at ss_hot its loop gain is under 6 dB although it
-still starts. At ss_cold the full range has not started by the end of the 4.5 us record (XI is
-10.6 mV): the seed left by the supply ramp decays to about 1 uV and grows only from about 2.5 us
-(XI envelope of the start_full record at ss_cold). The corner spread of the full range is wider than its crossing
-window, which is the open problem of this design (see the loop analysis note). The transient
-frequencies read about 570 ppm low against a run at a finer time step (see the failure notes). The
-whole CI run of 72edb93 took 656 s of wall time on 8 cores, and that of 24597c2 685 s.
+The full range is now held within about 1 dB over the corners, but its gap between the crossings is
+8.3 to 8.8 dB and it must sit low in the window to grow fast enough, so it reads under 6 dB at
+ss_hot and ff_cold. At ss_cold and ss_hot it has not settled within the 4.5 us record. This stays
+the open problem of the design (the loop analysis note and the failure notes). Both drawn blocks
+pass DRC with zero errors and LVS. The planted faults are caught: the two circuit slips fail
+loop_gain_mismatch and the dropped Via2 in the amplifier fails lvs. The whole CI run took @WALL@ s
+of wall time on 8 cores, over the 15 minute budget, because every finger of the extracted core is
+a device in ngspice and a 4.5 us record takes 8 to 12 minutes.
 
 Rows that are missed or not built are listed with their reasons in `signoff/pending`, which CI
-prints. The design notes are in `doc/`: the loop analysis (`doc/loop.rst`), the review table
-(`doc/design_review.rst`) and the failures met on the way (`doc/failures.rst`).
+prints. The design notes are in `doc/`: the loop analysis (`doc/loop.rst`), the review table with
+the recorded sweeps (`doc/design_review.rst`) and the failures met on the way
+(`doc/failures.rst`).
 
 ## Running it
 
 The project needs the `signoff` command, which is its sign-off: it runs the testbenches in `benches/`
-at every corner and holds each figure to the specification. Only a run that ends in SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that every failure is on the pending list. It also needs ngspice 45,
-the IHP SG13G2 PDK under `PDK_ROOT`, GNU make and Python 3 with numpy, scipy and pytest.
+at every corner, checks the drawn blocks (DRC, LVS, extraction) and holds each figure to the
+specification. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
+failure is on the pending list. It also needs ngspice 45, KLayout with the IHP SG13G2 PDK under
+`PDK_ROOT`, Magic and netgen, GNU make and Python 3 with numpy, scipy and pytest (matplotlib for
+`make plots` only).
 
-Typical start-up transient of the full range (prints start-up time, frequency, amplitude, duty
-cycle and supply current):
+Layout of the amplifier and the mirror into `build/gds/` (no GDS is committed):
+
+    make layout
+
+Typical start-up transient of the full range (prints start-up time, turn to growth, frequency,
+amplitude, duty cycle, supply current and CLK edges while XI is at rest):
 
     make start
 
-Tests (pytest on the measurement package, then the whole sign-off run):
+Tests (pytest on the measurement package, then `signoff run` on every configuration in `signoff/`):
 
     make test
 
 `.ci/run` installs what CI needs, runs `make test`, prints the pending list and the wall time.
+The recorded sweeps are make targets outside CI: `loop-corners`, `mismatch-300`, `duty-mismatch`,
+`crossings`, `range-switch`, `econ-rx9k` and `blocks`. Their results are in the review table.
 
 ## Layout
 
 | path | contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level `sculpin.sp` |
+| layout/ | KLayout scripts that draw the amplifier and the mirror from the netlists, and the PNG script |
 | benches/ | testbenches, the resonator model, the Tian probe rig |
-| sculpin/ | measurement package called by the start-up and pushing testbenches |
+| sculpin/ | measurement package called by the start-up, pushing and RANGE-switch testbenches |
 | tests/ | pytest cases, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| signoff/ | configuration, the project's copy of the locked limits, the pending list |
-| doc/ | loop analysis and its script, design review, failure notes |
+| signoff/ | the macro's configuration, one for each drawn block, the locked limits copies, the pending list |
+| corners/ | the crossing corners, outside sign-off |
+| doc/ | loop analysis and its scripts, design review, failure notes, layout PNGs |
 
-Sign-off also plants two circuit faults, each a patch applied to a copy of the project: the
-stage 1 full-range diode ten times too wide (too little loop gain), and the stage 2 diode with its
-width's digits swapped (too much gain: the rising crossing goes above 0 dB while the falling one
-reads high). Both must fail loop_gain_mismatch.
+| configuration | kind | what it holds |
+|---|---|---|
+| signoff/sculpin.toml | models | every row of the specification on the whole macro, amplifier and mirror extracted |
+| signoff/sculpin_amp.toml | analog | the drawn amplifier alone: DRC, LVS, loop_gain_full |
+| signoff/sculpin_bias.toml | analog | the drawn mirror alone: DRC, LVS, loop_gain_econ |
+
+Sign-off also plants three faults, each a patch applied to a copy of the project: the stage 1
+economy diode ten times too wide (too little loop gain), the stage 2 diode with a slipped decimal
+point (too much gain: the rising crossing goes above 0 dB), both of which must fail
+loop_gain_mismatch, and a Via2 left out under the amplifier's capacitor bottom plates, which must
+fail lvs.
 
 The macro has no logic, so there is no logic testbench, reset test or digital flow.
