@@ -7,7 +7,7 @@ then reviewed again (findings D1 to D10). Each finding below has its failing cas
 what was done and the bench or run that covers it. Rows R1 to C4 describe the first build, on the
 schematic with estimated wire loads (CI run of commit 72edb93), unless a later run is named. Rows
 D1 to D10 describe the present build, whose amplifier and mirror are drawn and simulated
-extracted. Their corner figures are from the sign-off run of the CI run of commit @CIA@ unless
+extracted. Their corner figures are from the sign-off run of the CI run of commit ab8874b unless
 another run is named.
 
 .. list-table::
@@ -99,9 +99,11 @@ another run is named.
        sample gives no figure and fails loop_gain_full or loop_gain_mismatch.
      - loop_full at ff_cold shows it: rise_db is +2.1 dB and no gain_db is printed, and the
        start_full transient at ff_cold does not start. The case is kept as a planted fault of the
-       sign-off configuration: the stage 2 diode with its width's digits swapped reads 10.5 dB at
-       the falling crossing and +1.7 dB at the rising one at ss_cold (a single loop_full run of
-       the patched copy), and must fail loop_gain_mismatch, which it does in the CI run.
+       sign-off configuration. In the first build it was the stage 2 diode with its width's digits
+       swapped (10.5 dB and +1.7 dB at ss_cold). With the present stage 2 load that slip no longer
+       pushed the rising crossing over 0 dB, so the planted slip is now a decimal point (0.58 um
+       for 5.8 um), whose rising crossing reads +0.36 dB at ss_cold (single loop_full run of a
+       scratch copy). It fails loop_gain_mismatch in the CI run of commit ab8874b.
    * - C2
      - Current-source loads give stage gains of 10 or more, so A12 is far too high for the window
        and no load capacitor gives the gain and the lag together.
@@ -142,8 +144,8 @@ another run is named.
      - A weak-inversion beta multiplier adds a share proportional to temperature at the mirror
        input, and silicided poly makes most of the stage 2 load at 603 MHz, so A2 rises with
        temperature. Three attempts are recorded in the failure notes. The temperature part of the
-       spread is now under 0.5 dB (loop analysis note), but loop_gain_full reads 5.8 dB at ss_hot
-       and 5.0 dB at ff_cold, and stays on the pending list.
+       spread is now under 0.7 dB (loop analysis note), but loop_gain_full reads 5.7 dB at ss_hot
+       and 5.3 dB at ff_cold, and stays on the pending list.
      - loop_full at the four corners, `make loop-corners`, `make crossings`.
    * - D3
      - A slope set by one rppd brings its 10% spread into G0, low at ss_cold and high at ff_cold.
@@ -158,7 +160,7 @@ another run is named.
        on XO, and a longer pseudo-resistor there loses the relaxation margin.
      - major
      - The stage 3 pseudo-resistor is 2.5 um (0.8 um in the first build) and the relaxation margin
-       is held by the stage 2 corner. The gap at ff_cold is 8.3 dB extracted, against 7.0 dB on the
+       is held by the stage 2 corner. The gap at ff_cold is 8.1 dB extracted, against 7.0 dB on the
        first schematic. The relaxation and ring margins stay at 6 dB or more at every corner.
      - loop_full and stability at the four corners.
    * - D5
@@ -168,7 +170,7 @@ another run is named.
      - A PMOS from D1 to XI and one from D2 to G2, gated by VBP1 and VBP2, conduct only while a
        drain is railed high. In a scratch run D1 then settled by 0.7 us instead of 1.2 us. G2 still
        settles late at ss_cold, where the full range turns to growth near 2 us (growth_us) and has
-       not settled within the 4.5 us record. Economy starts in 2.9 us there.
+       not settled within the 4.5 us record. Economy starts in 2.35 us there.
      - growth_us beside startup_us in start_full and start_econ, the XI envelope of start_full at
        ss_cold in the loop analysis note.
    * - D6
@@ -207,22 +209,69 @@ another run is named.
 Recorded runs
 -------------
 
-@RUNS@
+The sweeps outside CI are make targets. Each ran once on 2026-12-25 on the extracted core. The
+transient sweeps ran on the netlists of commit 847f053, before the start-up fix of the share
+proportional to temperature (failure notes), and were not run again on the final netlists; the AC
+sweeps were run again on the final netlists (netlists of commit ab8874b).
+
+- `make mismatch-300`, loop_full at ss_cold, 300 seeds (netlists of commit ab8874b): nominal 6.09 dB and
+  -2.74 dB, least gain_db 5.14 dB, greatest rise_db -1.66 dB (sigma 0.30 and 0.32 dB), so every seed
+  grows and all stay above the 3 dB of loop_gain_mismatch, though not above 6 dB.
+- `make duty-mismatch SEEDS=2` (847f053, ss_cold, nominal and 2 seeds): economy duty cycle 49.6 to
+  50.3%, start-up 2.62 to 3.01 us (one seed over 3 us), supply current 1.43 to 1.49 mA. The full
+  range did not settle within the record in any of the three runs (growth_us 1.88 to 2.41 us), so
+  its duty cycle under mismatch has no figure.
+- `make crossings` (netlists of commit ab8874b), each block's shortest testbench at the crossing corners:
+
+  ============  =======  ===============  ===============  ==============  ===========
+  corner        process  full gain/rise   economy          stability       stage 1 load
+  ============  =======  ===============  ===============  ==============  ===========
+  ss_cold_high  ss, wcs  5.22 / -3.67 dB  5.72 / -9.33 dB  5.54 dB         0.42 mA
+  ff_hot_low    ff, bcs  none / +0.23 dB  10.52 / -9.85    8.60 dB         0.78 mA
+  ss_hot_bcs    ss, bcs  5.51 / -1.04 dB  9.92 / -9.75     6.72 dB         0.74 mA
+  ff_cold_wcs   ff, wcs  5.17 / -3.65 dB  6.45 / -10.27    7.51 dB         0.43 mA
+  ============  =======  ===============  ===============  ==============  ===========
+
+  ss_cold_high is 1.32 V and -20 C, ff_hot_low 1.08 V and 85 C, ss_hot_bcs 1.08 V and 85 C,
+  ff_cold_wcs 1.32 V and -20 C. The blocks keep working at every crossing, but the rows are missed
+  at three of them: the full range cannot grow at ff_hot_low (rising crossing above 0 dB), economy
+  falls under 6 dB and the ring-mode margin under 6 dB at ss_cold_high, and the full range is
+  under 6 dB at ss_cold_high, ss_hot_bcs and ff_cold_wcs. The compensation share that takes current
+  at high supply and fast process acts with full strength at ss_cold_high, where the slow devices
+  need the current. These cases are listed on the pending list. squarer_block at the crossings
+  (commit 847f053, same squarer netlist) toggled on every cycle with 30 mV on XI, duty cycle 49.1
+  to 49.7%. bias_block settles within 0.24 to 0.43 us there (stage 1 load current in the table).
+
+- `make range-switch` (847f053), full range to economy at 4 us and back at 6 us with the 8.95 kOhm
+  resonator. At tt XI went from 37.9 mV to 20.8 mV, settling within 2% in 0.85 us, and back to
+  37.9 mV in 0.34 us. At ss_hot the full range had not settled by 4 us (its envelope still grew by
+  245% between the last two 0.2 us windows), economy kept growing (23.5 mV at 6 us), and after the
+  return XI settled at 37.1 mV in 0.86 us. No spurious mode showed, unlike the first build.
+- `make econ-rx9k` (847f053), economy with the full-range resonator (R8): it started at tt in
+  1.53 us with 20.9 mV, just over the 20 mV floor, and had not settled within 4.5 us at ss_cold,
+  ss_hot and ff_cold (growth_us 2.36, 1.25 and 0.42 us).
+- `make blocks` (847f053): bias_block settles in 0.6 to 0.8 us at tt, ss_hot and ff_cold, but at
+  ss_cold its stage currents were a quarter of tt, the late start that the failure notes describe
+  (0.2 to 0.42 us at every corner after the fix, scratch copy). squarer_rest: no CLK edge at rest
+  for 4 us nor with 1 mV on XI, at every corner. squarer_rail: rail-loop margin 13.6, 21.4, 14.3
+  and 15.0 dB (tt, ss_cold, ss_hot, ff_cold). squarer_block: duty cycle 49.1 to 50.2% at 20 mV and
+  48.6 to 49.5% at 300 mV on XI, XI load 8.8 to 11.8 fF, squarer current 0.07 to 0.33 mA.
+
 
 Budget lines not kept
 ---------------------
 
 The plan's budget table is a set of design targets, not limits. Where the present build departs
-from it (CI run of commit @CIA@ unless another run is named):
+from it (CI run of commit ab8874b unless another run is named):
 
 - Stage currents are 0.63, 0.71 and 0.9 mA in the full range at 27 C (0.63, 0.47 and 0.45 mA in
   economy), not 0.4, 0.7 and 0.6 mA, to win back the 1.1 to 1.3 dB that the drawn wiring costs.
-  The bias block draws about 0.3 mA with its two shares. Supply current at tt is @IDDF@ mA full and
-  @IDDE@ mA economy against limits of 3.2 and 2.0 mA.
-- The full range sits at @LFTT@ dB and @RFTT@ dB at tt, low in its window, since at 6.5 dB and
+  The bias block draws about 0.3 mA with its two shares. Supply current at tt is 2.48 mA full and
+  1.86 mA economy against limits of 3.2 and 2.0 mA.
+- The full range sits at 6.07 dB and -2.21 dB at tt, low in its window, since at 6.5 dB and
   -1.4 dB it grew too slowly to settle within the record (failure notes). Its corner spread is
-  about 1 dB, not 2, but the gap between the crossings is only 8.3 to 8.8 dB, so ss_hot and
+  about 1 dB, not 2, but the gap between the crossings is only 8.1 to 8.8 dB, so ss_hot and
   ff_cold read under 6 dB (pending list).
 - Economy reads 7.1 to 8.5 dB, not 9 dB or more, since its stage 2 current is cut to meet 2.0 mA.
-- The ring-mode margin at ss_cold is @STAB@ dB, under the 7 dB line.
+- The ring-mode margin at ss_cold is 6.41 dB, under the 7 dB line.
 - The biases at ss_cold do not settle within 0.7 us (D5).

@@ -255,3 +255,24 @@ the full one, so the loop was still starting. The same device left an offset cur
 at the other corners. XSB is now gated by a node that a weak PMOS pulls up and a copy of the loop's
 NMOS pulls down, so it works only until the loop current flows. The bias settles within 0.2 to
 0.42 us at the four corners (bias_block, scratch copy of the final netlist).
+
+Layout runs that broke each other
+---------------------------------
+
+Two `make layout` runs started together (sweep targets) failed with a missing
+/tmp/via_stack_code_pre.py: the kit's PCell library writes preprocessed code under the temporary
+directory by a fixed name and deletes it after use. Each KLayout run now gets its own TMPDIR, which
+the planted faults need too, since sign-off may rebuild the layout of several copies at once.
+
+Planted slips that the new amplifier tolerated
+----------------------------------------------
+
+The two circuit faults of the first build no longer failed loop_gain_mismatch on the present
+netlist (single loop_full runs of scratch copies at ss_cold, 30 seeds). The stage 1 full-range diode
+ten times too wide still read at least 3.69 dB, and the lag capacitor ten times too long 3.33 dB,
+because the loop gain at resonance also depends on the phase, which the larger capacitance moves.
+The stage 2 diode with its digits swapped (8.5 um for 5.8 um) lowers A2 now instead of raising it.
+The slips were moved to the devices that now carry them: the stage 1 economy diode, which stays in
+the full range, ten times too wide (-1.7 dB at ss_cold), and the stage 2 diode with a slipped
+decimal point (rising crossing +0.36 dB, no gain_db). Both rebuild the layout, since the drawn
+amplifier is simulated extracted.

@@ -145,7 +145,7 @@ over the corners while the gap between the crossings is about 8.5 dB. `make loop
 that move one parameter from tt, and at what-if corners where the bench reference is scaled with
 absolute temperature, alone or also over the rppd sheet resistance. Its figures below are from a
 run on the extracted core of the present build (`make loop-corners` on 2026-12-25, the netlists of
-the CI run of commit @CIA@).
+the CI run of commit ab8874b).
 
 ::
 
@@ -221,7 +221,7 @@ cause apart:
 The spread over the four sign-off corners is now about 1 dB, and a common shift of G0 by +1.5 to
 +1.8 dB would meet the design targets (6.5 to 8 dB, rising crossing at -0.5 dB or less) at all
 four. The price is the silicided load's extra lag at D2 (lag2 near 25 degrees against 16 in the
-first build), which narrows the gap to 8.3 to 8.8 dB and lowers the ring-mode margin. Growth slows
+first build), which narrows the gap to 8.1 to 8.8 dB and lowers the ring-mode margin. Growth slows
 towards the top of the window, and at 6.5 dB and -1.4 dB the full range did not settle within the
 4.5 us record (failure notes), so it is centred near 6.0 dB and -2.3 dB at tt, and ss_hot and
 ff_cold read under 6 dB.
@@ -230,7 +230,7 @@ Start-up at ss_cold
 -------------------
 
 The XI envelope of start_full at ss_cold, extracted core, from the sign-off run of the CI run of
-commit @CIA@ (`make plots`):
+commit ab8874b (`make plots`):
 
 .. image:: xi_envelope_ss_cold.png
 

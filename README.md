@@ -39,7 +39,7 @@ drawn from the kit's PCells by two short KLayout scripts and simulated extracted
 ## Results
 
 Every figure below is from the sign-off run (`make test` in `.ci/run`) of the CI run on a clean
-clone of commit @CIA@ on 2026-12-25, with the amplifier and the mirror extracted from their drawn
+clone of commit ab8874b on 2026-12-25, with the amplifier and the mirror extracted from their drawn
 layouts (capacitance only) and the squarer as a schematic. The corners are tt (1.2 V, 27 C),
 ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). A dash means that the
 testbench printed no figure, and the reason is on the pending list.
@@ -50,20 +50,50 @@ netlists carry no wire loads since the blocks were drawn:
 
 | range, crossing | netlist | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-@LOOPTABLE@
+| full, gain_db | schematic | - | - | - | - | at least 6 dB |
+| full, gain_db | extracted | 6.07 | 6.09 | 5.71 | 5.30 | at least 6 dB |
+| full, rise_db | schematic | 1.48 | 0.40 | 1.00 | 1.05 | below 0 dB to grow |
+| full, rise_db | extracted | -2.21 | -2.74 | -2.65 | -2.83 | below 0 dB to grow |
+| economy, gain_db | schematic | 12.61 | 12.03 | 12.45 | 11.74 | at least 6 dB |
+| economy, gain_db | extracted | 8.56 | 7.53 | 8.34 | 7.70 | at least 6 dB |
+| economy, rise_db | schematic | -7.70 | -7.43 | -7.79 | -8.58 | below 0 dB to grow |
+| economy, rise_db | extracted | -9.76 | -9.15 | -9.77 | -10.74 | below 0 dB to grow |
+
+Without wiring the full range has too much gain: its rising crossing is above 0 dB, so the
+schematic prints no gain_db. The sizes are set for the drawn core, whose wiring costs 1.1 to 1.3 dB.
+Over 30 mismatch seeds at ss_cold the full range's least loop gain is 5.73 dB (loop_gain_mismatch,
+at least 3 dB).
 
 The other figures, extracted core:
 
 | figure | testbench | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-@FIGTABLE@
+| start-up, full range | start_full | 2.73 us | - | - | 2.29 us | at most 3 us |
+| start-up, economy | start_econ | 1.12 us | 2.35 us | 1.90 us | 1.00 us | at most 3 us |
+| turn to growth, full range | start_full | 0.43 us | 1.82 us | 1.05 us | 0.24 us | recorded |
+| turn to growth, economy | start_econ | 0.18 us | 0.89 us | 0.29 us | 0.21 us | recorded |
+| frequency, full range | start_full | 602.48 MHz | - | - | 602.49 MHz | 600 to 606 MHz |
+| frequency, economy | start_econ | 602.06 MHz | 601.87 MHz | 602.06 MHz | 602.06 MHz | 600 to 606 MHz |
+| XI amplitude (peak), full range | start_full | 38.0 mV | - | - | 33.4 mV | at least 20 mV to count |
+| XI amplitude (peak), economy | start_econ | 38.6 mV | 28.8 mV | 42.4 mV | 33.3 mV | at least 20 mV to count |
+| CLK duty cycle, full range | start_full | 49.46% | - | - | 49.34% | 45 to 55% |
+| CLK duty cycle, economy | start_econ | 49.54% | 50.34% | 49.29% | 49.67% | 45 to 55% |
+| CLK edges while XI is below 1 mV, full | start_full | 0 | 0 | 0 | 0 | 0 (own row) |
+| CLK edges while XI is below 1 mV, economy | start_econ | 0 | 0 | 0 | 0 | 0 (own row) |
+| supply current, full range | start_full | 2.48 mA |  |  |  | at most 3.2 mA at tt |
+| supply current, economy | start_econ | 1.86 mA |  |  |  | at most 2.0 mA at tt |
+| spurious-mode margin, full / economy | stability | 7.80 / 7.21 dB | 6.73 / 6.41 dB | 6.16 / 7.01 dB | 9.04 / 8.02 dB | at least 6 dB |
+| pushing, 1.08 to 1.32 V (stretch) | pushing | - |  |  |  | at most 300 ppm |
+| phase noise at 1 MHz, Leeson estimate (stretch) | noise | -132.9 dBc/Hz | - | - | -132.0 dBc/Hz | at most -110 dBc/Hz |
 
 The full range is now held within about 1 dB over the corners, but its gap between the crossings is
-8.3 to 8.8 dB and it must sit low in the window to grow fast enough, so it reads under 6 dB at
-ss_hot and ff_cold. At ss_cold and ss_hot it has not settled within the 4.5 us record. This stays
+8.1 to 8.8 dB and it must sit low in the window to grow fast enough, so it reads under 6 dB at
+ss_hot and ff_cold. At ss_cold and ss_hot it has not settled within the 4.5 us record, and the
+pushing record at tt has no figure because at 1.08 V the full range has not settled before the
+supply step at 3.5 us. This stays
 the open problem of the design (the loop analysis note and the failure notes). Both drawn blocks
 pass DRC with zero errors and LVS. The planted faults are caught: the two circuit slips fail
-loop_gain_mismatch and the dropped Via2 in the amplifier fails lvs. The whole CI run took @WALL@ s
+loop_gain_mismatch and the dropped Via2 in the amplifier fails lvs. The whole CI run took 1207 s
 of wall time on 8 cores, over the 15 minute budget, because every finger of the extracted core is
 a device in ngspice and a 4.5 us record takes 8 to 12 minutes.
 
