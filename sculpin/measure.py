@@ -374,6 +374,14 @@ def start_figures(time, xi, clk, idd, stop, vdd, window=WINDOW):
 
 # COMMAND LINE
 
+def print_figures(program, wave, figures, problems):
+    """Figures on stdout as name = value, and each failed check on stderr."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+    for problem in problems:
+        print(f"{program}: {wave}: {problem}", file=sys.stderr)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m sculpin.measure",
@@ -394,10 +402,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"sculpin.measure: {args.wave}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.7g}")
-    for problem in problems:
-        print(f"sculpin.measure: {args.wave}: {problem}", file=sys.stderr)
+    print_figures("sculpin.measure", args.wave, figures, problems)
     return 0
 
 

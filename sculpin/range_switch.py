@@ -3,7 +3,8 @@ import sys
 
 import numpy as np
 
-from sculpin.measure import QUIET_LEVEL, STOP_TOLERANCE, MeasureError, check_samples, read_wave, record_envelope
+from sculpin.measure import (QUIET_LEVEL, STOP_TOLERANCE, MeasureError, check_samples, print_figures, read_wave,
+                             record_envelope)
 
 WINDOW = 0.2e-6  # s, each phase's last two windows
 SETTLE_BAND = 0.02  # of the phase's final amplitude
@@ -111,10 +112,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"sculpin.range_switch: {args.wave}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.7g}")
-    for problem in problems:
-        print(f"sculpin.range_switch: {args.wave}: {problem}", file=sys.stderr)
+    print_figures("sculpin.range_switch", args.wave, figures, problems)
     return 0
 
 
