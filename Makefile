@@ -4,7 +4,7 @@ CONFIG = signoff/sculpin.toml
 .PHONY: start test pytest signoff loop window loop-corners preamp econ-rx9k blocks
 
 # typical start-up transient, full range
-start:
+start: pex
 	signoff sim $(CONFIG) start_full --corner tt
 
 # pytest, then the whole sign-off run of every configuration
@@ -15,11 +15,11 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: pex
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # loop gain of both ranges at typical
-loop:
+loop: pex
 	signoff sim $(CONFIG) loop_full --corner tt
 	signoff sim $(CONFIG) loop_econ --corner tt
 
@@ -28,22 +28,22 @@ window:
 	$(PYTHON) doc/loop_window.py
 
 # preamplifier and loop figures of the full range over corners, with what-if references
-loop-corners: layout
+loop-corners: pex
 	$(PYTHON) doc/loop_corners.py
 
 # economy range with the 8.95 kOhm resonator at the four corners
-econ-rx9k: layout
+econ-rx9k: pex
 	signoff sim $(CONFIG) start_econ_rx9k --corner $(CORNERS) --samples 0 -j $(CORES) --out $(SWEEP)_econ_rx9k
 
 # block testbenches at the four corners; squarer_block at 20 and 300 mV on XI
-blocks: layout
+blocks: pex
 	signoff sim $(CONFIG) bias_block squarer_rest squarer_rail preamp --corner $(CORNERS) --samples 0 \
 		-j $(CORES) --out $(SWEEP)_blocks
 	signoff sim $(CONFIG) squarer_block --corner $(CORNERS) --at xi_amp=20m,300m --samples 0 \
 		-j $(CORES) --out $(SWEEP)_squarer
 
 # preamplifier gain, lag and poles of both ranges at typical
-preamp:
+preamp: pex
 	signoff sim $(CONFIG) preamp --corner tt
 
 # RECORDED SWEEPS
@@ -57,35 +57,45 @@ CORNERS = tt,ss_cold,ss_hot,ff_cold
 .PHONY: mismatch-300 duty-mismatch crossings range-switch
 
 # full-range loop gain over 300 mismatch seeds at ss_cold
-mismatch-300: layout
+mismatch-300: pex
 	signoff sim $(CONFIG) loop_full --corner ss_cold --samples 300 -j $(CORES) --out $(SWEEP)_mismatch_300
 
 # duty cycle of both ranges over SEEDS mismatch seeds at ss_cold, beside the nominal record
-duty-mismatch: layout
+duty-mismatch: pex
 	signoff sim $(CONFIG) start_full start_econ --corner ss_cold --samples $(SEEDS) -j $(CORES) --out $(SWEEP)_duty_mismatch
 
 # each block's shortest testbench at the crossing corners, without the mismatch row
-crossings: layout
+crossings: pex
 	signoff sim corners/crossings.toml loop_full loop_econ stability bias_block squarer_block \
 		--corner $(CROSSINGS) --samples 0 -j $(CORES) --out $(SWEEP)_crossings
 
 # RANGE toggled while running, at tt and ss_hot side by side
-range-switch: layout
+range-switch: pex
 	signoff sim $(CONFIG) range_switch --corner tt,ss_hot -j $(CORES) --out $(SWEEP)_range_switch
 
 # LAYOUT
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 DRAWN = sculpin_amp sculpin_bias
 
-.PHONY: layout layout-png plots
+.PHONY: layout pex layout-png plots
 
 # The kit's PCell library writes preprocessed code under TMPDIR by a fixed name, and two KLayout
 # runs at once (planted faults, sweeps) broke each other's PCells, so each run gets its own.
+klayout_each = for cell in $(DRAWN); do \
+		tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_RUN) $(1); status=$$?; \
+		rm -rf $$tmp; [ $$status = 0 ] || exit 1; \
+	done
+
 layout:
 	mkdir -p build/gds
+	$(call klayout_each,layout/$$cell.py)
+
+# Magic's netlists with alike fingers folded into one device each, which sculpin.toml simulates
+pex: layout
+	mkdir -p build/pex
 	for cell in $(DRAWN); do \
-		tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_RUN) layout/$$cell.py; status=$$?; \
-		rm -rf $$tmp; [ $$status = 0 ] || exit 1; \
+		signoff extract signoff/$$cell.toml $$cell && \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; \
 	done
 
 # the XI envelope of start_full at ss_cold in the loop analysis note, from the last sign-off run;
@@ -97,7 +107,4 @@ plots:
 
 # doc/layout_amp.png and doc/layout_bias.png, which are committed
 layout-png: layout
-	for cell in $(DRAWN); do \
-		tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_RUN) layout/png.py -rd cell=$$cell; status=$$?; \
-		rm -rf $$tmp; [ $$status = 0 ] || exit 1; \
-	done
+	$(call klayout_each,layout/png.py -rd cell=$$cell)

@@ -111,9 +111,11 @@ failure is on the pending list. It also needs ngspice 45, KLayout with the IHP S
 `PDK_ROOT`, Magic and netgen, GNU make and Python 3 with numpy, scipy and pytest (matplotlib for
 `make plots` only).
 
-Layout of the amplifier and the mirror into `build/gds/` (no GDS is committed):
+Layout of the amplifier and the mirror into `build/gds/` (no GDS is committed), then their
+extracted netlists into `build/pex/`, with the MOS fingers that are alike folded into one device
+each so that the transient testbenches run in about half the time:
 
-    make layout
+    make pex
 
 Typical start-up transient of the full range (prints start-up time, turn to growth, frequency,
 amplitude, duty cycle, supply current and CLK edges while XI is at rest):
