@@ -1,0 +1,430 @@
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, least_squares
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sculpin.measure import MeasureError, check_samples, dominant_period, envelope, resample  # noqa: E402
+
+ROOT = Path.cwd()
+SOURCE = ROOT / "model" / "sculpin_amp.va"
+KICK = ROOT / "benches" / "kick.inc"
+
+RANGES = {"full": {"rx": 8.95e3, "high": True}, "econ": {"rx": 3.0e3, "high": False}}
+PARAMETERS = ("g0", "isat", "f1", "f2", "c1", "g1", "c2", "g2", "vxi", "vxo")
+
+IREF = 50e-6
+FREQ = 602.5e6  # Hz, near the loop's resonance, for the burst and the drive
+WIDE = 1.0  # F, an AC short that holds a node's DC where the preamp bench does the same
+
+# FIT BAND
+# Y21 is fitted from 200 MHz to 2 GHz, above the coupling corners and around both the resonator
+# and the ring mode near 1 GHz.
+FIT_LOW = 200e6
+FIT_HIGH = 2e9
+
+# DRIVE STAIRCASE
+DRIVE_LEVELS = (0.010, 0.020, 0.030, 0.040, 0.055, 0.075, 0.100)  # V at XI, zero to peak
+DRIVE_STEP = 60e-9  # s; the G3 bias settles within about 40 ns of a step
+DRIVE_RAMP = 3e-9
+DRIVE_CYCLES = 12  # read at the end of each step
+
+# STAGE 3 SWEEP
+SWEEP_SPAN = 0.5  # V either side of the G3 bias
+
+# TRANSIENTS
+STOP = 1.5e-6
+STEP = 25e-12
+KICK_CYCLES = 90  # 0.149 us at 602.5 MHz
+FIRST_KICK = 0.2  # V, resized from the first model run
+WINDOW = 0.6e-6  # s, amplitude window at the end, read as two halves
+SETTLE = 0.02
+
+
+class FitError(Exception):
+    pass
+
+
+# SIMULATION
+
+def spiceinit(folder):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(kit, folder / ".spiceinit")
+
+
+def ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+    failure = re.search(r"^.*(error|timestep too small|aborted|no simulations run).*$", result.stdout,
+                        re.IGNORECASE | re.MULTILINE)
+    if result.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
+        raise FitError(f"{name}: ngspice failed ({reason}), see {log}")
+    return result.stdout
+
+
+def echoed(output, name):
+    """Value of a line "name = number" that a deck echoed."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", output, re.MULTILINE)
+    if not found:
+        raise FitError(f"no value of {name} in the simulation log")
+    value = float(found[-1])
+    if not np.isfinite(value):
+        raise FitError(f"{name} is {value}")
+    return value
+
+
+def columns(path, count):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != count:
+        raise FitError(f"{path.name} has {data.shape[1]} columns, expected {count}")
+    return data.T
+
+
+def transistor_preamble(vdd, level):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return f""".include {header}
+.include {netlist}
+VSUP vdd 0 dc {vdd}
+IREF vdd iref dc {IREF}
+VRANGE range 0 dc {level}
+xbias iref range vbp1 vbp2 vbp3 vdd 0 sculpin_bias
+"""
+
+
+# SMALL SIGNAL
+# XI is driven through a large capacitor and XO is held at AC ground the same way, so both keep
+# their own bias, as in the preamp bench.
+
+def small_signal(folder, name, vdd, level):
+    deck = f"""{name} admittances at XI and XO
+{transistor_preamble(vdd, level)}
+vdrive drive 0 dc 0 ac 1
+CDRIVE drive xi {WIDE}
+VXO xos 0 dc 0 ac 0
+CXO xos xom {WIDE}
+VXM xom xo 0
+xamp xi xo vbp1 vbp2 vbp3 range vdd 0 sculpin_amp
+.control
+set num_threads=1
+op
+let vxi = v(xi)
+let vxo = v(xo)
+let vg3 = v(xamp.g3)
+echo "vxi = $&vxi"
+echo "vxo = $&vxo"
+echo "vg3 = $&vg3"
+ac dec 100 {FIT_LOW} {FIT_HIGH}
+let y21 = i(vxm)/v(xi)
+let y11 = -i(vdrive)/v(xi)
+set wr_singlescale
+wrdata {name}_y21.txt y21 y11
+alter vdrive ac=0
+alter vxo ac=1
+ac lin 1 {FREQ} {FREQ}
+let y22 = i(vxm)/v(xo)
+let g22 = real(y22)
+let b22 = imag(y22)
+echo "g22 = $&g22"
+echo "b22 = $&b22"
+.endc
+.end
+"""
+    output = ngspice(folder, name, deck)
+    freq, y21_re, y21_im, y11_re, y11_im = columns(folder / f"{name}_y21.txt", 5)
+    return {
+        "vxi": echoed(output, "vxi"),
+        "vxo": echoed(output, "vxo"),
+        "vg3": echoed(output, "vg3"),
+        "freq": freq,
+        "y21": y21_re + 1j * y21_im,
+        "y11": y11_re + 1j * y11_im,
+        "y22": echoed(output, "g22") + 1j * echoed(output, "b22"),
+    }
+
+
+def two_poles(freq, g0, f1, f2):
+    return g0 / ((1 + 1j * freq / f1) * (1 + 1j * freq / f2))
+
+
+def fit_poles(freq, y21):
+    """g0, f1 and f2 of the sink current into XO per volt at XI, fitted in relative error."""
+    def residual(logs):
+        error = two_poles(freq, *np.exp(logs)) / y21 - 1
+        return np.concatenate([error.real, error.imag])
+
+    start = np.log([abs(y21[0]), 0.45e9, 1.5e9])
+    result = least_squares(residual, start, method="lm")
+    g0, f1, f2 = np.exp(result.x)
+    if not result.success:
+        raise FitError(f"the two-pole fit of Y21 did not converge ({result.message})")
+    return g0, min(f1, f2), max(f1, f2), float(np.max(np.abs(residual(result.x))))
+
+
+# STAGE 3
+
+def stage3_sweep(folder, name, vdd, level, vxo, vg3):
+    """Sink current into XO held at its level, against the G3 deviation from its bias."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    probe = re.search(r"^\.subckt sculpin_amp .*?^\.ends sculpin_amp\b", netlist, re.MULTILINE | re.DOTALL)
+    if not probe:
+        raise FitError("no sculpin_amp in the netlist")
+
+    # G3 becomes a port of a renamed copy, so the sweep can hold it.
+    text = probe.group(0)
+    text = re.sub(r"^(\.subckt sculpin_amp) (.*)$", r"\1_probe \2 g3", text, count=1, flags=re.MULTILINE)
+    text = re.sub(r"^\.ends sculpin_amp\b", ".ends sculpin_amp_probe", text, flags=re.MULTILINE)
+    (folder / f"{name}_probe.spice").write_text(text + "\n")
+
+    low, high = max(vg3 - SWEEP_SPAN, 0.0), min(vg3 + SWEEP_SPAN, vdd)
+    deck = f"""{name} stage 3 transfer
+{transistor_preamble(vdd, level)}
+.include {name}_probe.spice
+CXI xi 0 1p
+VXO xo 0 dc {vxo}
+VG3 g3 0 dc {vg3}
+xamp xi xo vbp1 vbp2 vbp3 range vdd 0 g3 sculpin_amp_probe
+.control
+set num_threads=1
+dc VG3 {low} {high} 5m
+let sink = -i(vxo)
+set wr_singlescale
+wrdata {name}.txt sink
+.endc
+.end
+"""
+    ngspice(folder, name, deck)
+    gate, sink = columns(folder / f"{name}.txt", 2)
+    deviation = gate - vg3
+    current = sink - np.interp(0.0, deviation, sink)
+    return deviation, current
+
+
+def fit_stage3(deviation, current):
+    """gm3 at the bias, and the current at which M3 cuts off, where the negative swing saturates."""
+    near = np.abs(deviation) <= 0.02
+    gm3 = np.polyfit(deviation[near], current[near], 1)[0]
+    return gm3, float(-current.min())
+
+
+# DESCRIBING FUNCTION
+
+def drive_staircase(folder, name, vdd, level):
+    """Fundamental sink current into XO per volt at XI, with XI driven at each level of the staircase."""
+    points = ["0", "0"]
+    for index, amplitude in enumerate(DRIVE_LEVELS):
+        start = index * DRIVE_STEP
+        points += [f"{start + DRIVE_RAMP:.4g}", f"{amplitude:.4g}", f"{start + DRIVE_STEP:.4g}", f"{amplitude:.4g}"]
+    stop = len(DRIVE_LEVELS) * DRIVE_STEP
+    deck = f"""{name} large-signal transadmittance
+{transistor_preamble(vdd, level)}
+BDRIVE drive 0 v = pwl(time, {", ".join(points)}) * sin(2 * pi * {FREQ} * time)
+CDRIVE drive xi {WIDE}
+* XO is held at AC ground by a small capacitor, so its DC level can follow the stage 3 current.
+VXM xo xom 0
+CXO xom 0 20p
+xamp xi xo vbp1 vbp2 vbp3 range vdd 0 sculpin_amp
+.control
+set num_threads=1
+save v(xi) i(vxm)
+tran 10p {stop} 0 {STEP}
+let sink = -i(vxm)
+set wr_singlescale
+wrdata {name}.txt v(xi) sink
+.endc
+.end
+"""
+    ngspice(folder, name, deck)
+    time, xi, sink = columns(folder / f"{name}.txt", 3)
+    check_samples(time, (xi, sink))
+    grid, xi, sink = resample(time, xi, sink, step=STEP / 4)
+
+    levels, admittances = [], []
+    for index in range(len(DRIVE_LEVELS)):
+        end = (index + 1) * DRIVE_STEP
+        last = (grid >= end - DRIVE_CYCLES / FREQ) & (grid < end)
+        phasor = np.exp(-2j * np.pi * FREQ * grid[last])
+        v = 2 * np.mean((xi[last] - xi[last].mean()) * phasor)
+        i = 2 * np.mean((sink[last] - sink[last].mean()) * phasor)
+        levels.append(abs(v))
+        admittances.append(i / v)
+    return np.array(levels), np.array(admittances)
+
+
+def tanh_ratio(x):
+    """Fundamental of tanh(x sin t) over x: the describing function of the tanh, 1 at small x."""
+    theta = np.linspace(0, 2 * np.pi, 2049)[:-1]
+    x = np.atleast_1d(x)
+    return np.array([2 * np.mean(np.tanh(value * np.sin(theta)) * np.sin(theta)) / value
+                     if value > 1e-6 else 1.0 for value in x])
+
+
+# RECORDS
+
+def steady_amplitude(path):
+    """Mean XI envelope over the last window, if its two halves agree."""
+    time, xi = columns(path, 2)
+    check_samples(time, (xi,))
+    if time[-1] < STOP * (1 - 1e-3):
+        raise FitError(f"{path.name} ends at {time[-1] * 1e6:.4f} us")
+    grid, xi = resample(time, xi, step=STEP / 2)
+    final = grid >= grid[-1] - WINDOW
+    period = dominant_period(grid[final], xi[final])
+    envelope_time, envelope_value = envelope(grid, xi, period)
+    final = envelope_time >= envelope_time[-1] - WINDOW
+    middle = envelope_time[-1] - WINDOW / 2
+    earlier = np.mean(envelope_value[final & (envelope_time < middle)])
+    later = np.mean(envelope_value[envelope_time >= middle])
+    change = (later - earlier) / later
+    if abs(change) > SETTLE:
+        raise FitError(f"{path.name}: XI envelope has not settled, the halves of the last "
+                       f"{WINDOW * 1e6:g} us differ by {change * 100:+.2f}%")
+    kicked = np.mean(envelope_value[np.abs(envelope_time - KICK_CYCLES / FREQ) < 5 / FREQ])
+    return float(np.mean(envelope_value[final])), float(kicked), 1.0 / period
+
+
+def record(folder, name, circuit, rx, kick, extra=""):
+    deck = f"""{name}
+{extra}.include {KICK}
+{circuit}
+xres xi xo 0 saw_resonator_kick rx={rx} kick={kick} kick_freq={FREQ} kick_cycles={KICK_CYCLES}
+.control
+set num_threads=1
+save v(xi)
+tran 10p {STOP} 0 {STEP}
+set wr_singlescale
+wrdata {name}.txt v(xi)
+.endc
+.end
+"""
+    ngspice(folder, name, deck)
+    return steady_amplitude(folder / f"{name}.txt")
+
+
+def model_record(folder, name, vdd, level, rx, kick, values):
+    parameters = " ".join(f"{key}_{suffix}={value:.6g}" for suffix, fitted in values.items()
+                          for key, value in fitted.items())
+    circuit = f"""VSUP vdd 0 dc {vdd}
+VRANGE range 0 dc {level}
+.model amp sculpin_amp_model {parameters}
+namp xi xo range vdd 0 amp"""
+    extra = f".control\npre_osdi {folder / 'sculpin_amp.osdi'}\n.endc\n"
+    return record(folder, name, circuit, rx, kick, extra)
+
+
+def transistor_record(folder, name, vdd, level, rx, kick):
+    circuit = transistor_preamble(vdd, level) + "xamp xi xo vbp1 vbp2 vbp3 range vdd 0 sculpin_amp"
+    return record(folder, name, circuit, rx, kick)
+
+
+# MAIN
+
+def fit_range(folder, vdd, name, level):
+    blocks = small_signal(folder, f"small_{name}", vdd, level)
+    g0, f1, f2, worst = fit_poles(blocks["freq"], blocks["y21"])
+    at = np.argmin(np.abs(blocks["freq"] - FREQ))
+    omega = 2 * np.pi * blocks["freq"][at]
+    deviation, current = stage3_sweep(folder, f"stage3_{name}", vdd, level, blocks["vxo"], blocks["vg3"])
+    gm3, isat_sweep = fit_stage3(deviation, current)
+    levels, admittances = drive_staircase(folder, f"drive_{name}", vdd, level)
+    parameters = {
+        "g0": g0, "isat": isat_sweep, "f1": f1, "f2": f2,
+        "c1": blocks["y11"][at].imag / omega, "g1": blocks["y11"][at].real,
+        "c2": blocks["y22"].imag / (2 * np.pi * FREQ), "g2": blocks["y22"].real,
+        "vxi": blocks["vxi"], "vxo": blocks["vxo"],
+    }
+    small = np.interp(FREQ, blocks["freq"], np.abs(blocks["y21"]))
+    extra = {"fit_error_pct": worst * 100, "gm3_ms": gm3 * 1e3, "cutoff_ma": isat_sweep * 1e3,
+             "y21_ms": small * 1e3}
+    return parameters, extra, levels, np.abs(admittances) / small, np.angle(admittances / small, deg=True)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    spiceinit(folder)
+    compiled = subprocess.run(["openvaf", str(SOURCE), "-o", str(folder / "sculpin_amp.osdi")],
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if compiled.returncode != 0:
+        raise FitError(f"OpenVAF failed: {compiled.stdout.strip()}")
+
+    levels = {name: (vdd if setting["high"] else 0.0) for name, setting in RANGES.items()}
+    figures = {}
+    values = {}
+    staircase = {}
+    for name in RANGES:
+        values[name], extra, drive, ratio, phase = fit_range(folder, vdd, name, levels[name])
+        staircase[name] = (drive, ratio)
+        figures.update({f"{key}_{name}": value for key, value in extra.items()})
+        for amplitude, compression, shift in zip(drive, ratio, phase):
+            print(f"# {name}: XI {amplitude * 1e3:6.1f} mV, |Y21| {compression:.3f} of small signal, "
+                  f"phase {shift:+.1f} deg", file=sys.stderr)
+
+    # SATURATION CURRENT
+    # A tanh of the right small-signal gain oscillates where its describing function has fallen to
+    # the compression that the linear loop needs, whatever isat is, and its amplitude scales with
+    # isat. The first model run finds that compression, and isat is then set so that the model
+    # reaches it at the XI amplitude where the transistor amplifier, driven at XI, reaches it too.
+    # The stage 3 sweep alone misses the clipping in stage 2 and the shift of the G3 bias.
+    kicks = {}
+    for name, setting in RANGES.items():
+        amplitude, kicked, frequency = model_record(folder, f"model_first_{name}", vdd, levels[name],
+                                                    setting["rx"], FIRST_KICK, values)
+        fitted = values[name]
+        gain = abs(two_poles(frequency, fitted["g0"], fitted["f1"], fitted["f2"]))
+        needed = tanh_ratio(gain * amplitude / fitted["isat"])[0]
+        drive, ratio = staircase[name]
+        if not ratio.min() < needed < ratio.max():
+            raise FitError(f"{name}: the drive staircase reaches {ratio.min():.3f} to {ratio.max():.3f} of "
+                           f"the small-signal Y21, not the {needed:.3f} that the loop needs")
+        order = np.argsort(ratio)
+        target = float(np.interp(needed, ratio[order], drive[order]))
+        fitted["isat"] *= target / amplitude
+        kicks[name] = FIRST_KICK * target / kicked
+        figures[f"compression_{name}"] = needed
+
+    # RECORDS
+    worst = 0.0
+    for name, setting in RANGES.items():
+        model, _, _ = model_record(folder, f"model_{name}", vdd, levels[name], setting["rx"], kicks[name], values)
+        transistors, _, _ = transistor_record(folder, f"transistors_{name}", vdd, levels[name], setting["rx"],
+                                              kicks[name])
+        error = abs(model - transistors) / transistors * 100
+        worst = max(worst, error)
+        figures[f"amp_mv_model_{name}"] = model * 1e3
+        figures[f"amp_mv_transistors_{name}"] = transistors * 1e3
+        figures[f"error_pct_{name}"] = error
+        figures[f"kick_mv_{name}"] = kicks[name] * 1e3
+
+    for name, fitted in values.items():
+        scale = {"g0": ("ms", 1e3), "isat": ("ma", 1e3), "f1": ("mhz", 1e-6), "f2": ("mhz", 1e-6),
+                 "c1": ("ff", 1e15), "g1": ("ms", 1e3), "c2": ("ff", 1e15), "g2": ("ms", 1e3),
+                 "vxi": ("v", 1.0), "vxo": ("v", 1.0)}
+        for key in PARAMETERS:
+            unit, factor = scale[key]
+            figures[f"{key}_{unit}_{name}"] = fitted[key] * factor
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_min"] = (usage.ru_utime + usage.ru_stime) / 60
+    figures["error_pct"] = worst
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FitError, MeasureError, OSError, ValueError, KeyError) as error:
+        print(f"model/fit.py: {error}", file=sys.stderr)
+        sys.exit(1)
