@@ -99,8 +99,8 @@ a device in ngspice and a 4.5 us record takes 8 to 12 minutes.
 
 Rows that are missed or not built are listed with their reasons in `signoff/pending`, which CI
 prints. The design notes are in `doc/`: the loop analysis (`doc/loop.rst`), the review table with
-the recorded sweeps (`doc/design_review.rst`) and the failures met on the way
-(`doc/failures.rst`).
+the recorded sweeps (`doc/design_review.rst`), the behavioural model and its fit (`doc/model.rst`) and the failures
+met on the way (`doc/failures.rst`).
 
 ## Running it
 
@@ -136,12 +136,13 @@ The recorded sweeps are make targets outside CI: `loop-corners`, `mismatch-300`,
 |---|---|
 | spice/ | one subcircuit a block, and the top level `sculpin.sp` |
 | layout/ | KLayout scripts that draw the amplifier and the mirror from the netlists, and the PNG script |
-| benches/ | testbenches, the resonator model, the Tian probe rig |
+| benches/ | testbenches, the resonator model and its variant with a start burst, the Tian probe rig |
+| model/ | Verilog-A model of the amplifier and the script that fits it and compares it with the transistors |
 | sculpin/ | measurement package called by the start-up, pushing and RANGE-switch testbenches |
 | tests/ | pytest cases, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the macro's configuration, one for each drawn block, the locked limits copies, the pending list |
 | corners/ | the crossing corners, outside sign-off |
-| doc/ | loop analysis and its scripts, design review, failure notes, layout PNGs |
+| doc/ | loop analysis and its scripts, model note, design review, failure notes, layout PNGs |
 
 | configuration | kind | what it holds |
 |---|---|---|
