@@ -77,7 +77,7 @@ range-switch: pex
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 DRAWN = sculpin_amp sculpin_bias
 
-.PHONY: layout pex layout-png plots
+.PHONY: layout pex layout-png plots datasheet
 
 # The kit's PCell library writes preprocessed code under TMPDIR by a fixed name, and two KLayout
 # runs at once (planted faults, sweeps) broke each other's PCells, so each run gets its own.
@@ -104,6 +104,13 @@ WAVE ?= build/signoff/sculpin/spec/start_full/ss_cold/wave.txt
 plots:
 	$(PYTHON) doc/plots.py $(WAVE) doc/xi_envelope_ss_cold.png --vdd 1.08 \
 		--title "start_full, ss_cold, extracted core, sign-off run"
+
+# the datasheet's table and curves from a sign-off build, named by RUN; needs matplotlib
+DATASHEET_BUILD ?= build/signoff/sculpin
+datasheet:
+	test -n "$(RUN)" || { echo 'name the run that made $(DATASHEET_BUILD), as RUN="CI of <commit>"'; exit 1; }
+	$(PYTHON) doc/datasheet.py $(DATASHEET_BUILD) doc/datasheet_table.rst --run "$(RUN)"
+	$(PYTHON) doc/plots.py --datasheet $(DATASHEET_BUILD) doc
 
 # doc/layout_amp.png and doc/layout_bias.png, which are committed
 layout-png: layout

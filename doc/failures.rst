@@ -229,6 +229,10 @@ Magic extracts every finger as a device, so the core had 353 MOS devices against
 schematic, and a 0.3 us record took 46 s against 11 s with the same time steps. The PMOS loads now
 use 4 um fingers like the bias diodes (narrower fingers against wider diodes had moved the mirror
 ratio by 12%), which brought the count to 211, and the transient benches have a 25 minute limit.
+The CI run of commit bb53c4f still took 1545 s, its transients 8.6 to 13.5 minutes each, eight at a
+time. `make pex` now folds the fingers that are alike in nets, size and junctions into one device
+with m, which the kit's model multiplies exactly: 63 MOS devices in the core instead of 194, and
+half the run time for the same figures (sign-off configuration notes).
 
 Economy current over its limit
 ------------------------------
@@ -276,3 +280,20 @@ The slips were moved to the devices that now carry them: the stage 1 economy dio
 the full range, ten times too wide (-1.7 dB at ss_cold), and the stage 2 diode with a slipped
 decimal point (rising crossing +0.36 dB, no gain_db). Both rebuild the layout, since the drawn
 amplifier is simulated extracted.
+
+Amplitude that rings at ss_cold
+-------------------------------
+
+Started from the operating point with a kick (kicktest scratch bench, extracted core, 2 us), the
+full range at tt settled to 38 mV on XI within 0.3 us, but at ss_cold it rang about its steady
+value with a period near 0.6 us and decayed by only about a third in each period. With a kick of
+0.2 V the XI amplitude was 47 mV at 0.1 us, 20 mV at 0.4 us, 36 mV at 0.7 us, 26 mV at 1.1 us,
+34 mV at 1.3 us and 27 mV at 1.7 us. The stage biases
+follow the swing: a large swing lowers the mean drain voltage of a self-biased stage, its
+pseudo-resistor carries that to the gate over a microsecond, and the gain falls late (G2 fell from
+0.61 to 0.53 V after a larger kick). At ss_cold the pseudo-resistors are slowest, so this amplitude
+loop is least damped, which is one reason why start_full does not settle within the record there.
+No fix went in, since shorter pseudo-resistors load D1 and XI and narrow the window (see "Seed lost
+while the stage biases settle"). The kicked records (phase noise, pushing, the model testbench) take a smaller kick and
+average over one period of the ringing.
+

@@ -40,17 +40,112 @@ def xi_envelope(wave, title, out, vdd):
     plt.close(figure)
 
 
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+RANGES = (("loop_full", "start_full", "full range, Rx 8.95 kOhm"),
+          ("loop_econ", "start_econ", "economy range, Rx 3 kOhm"))
+
+
+def read_columns(path, names):
+    """Named columns of a wrdata file with one scale and vector names."""
+    with open(path, encoding="ascii") as handle:
+        header = handle.readline().split()
+        rows = np.loadtxt(handle, ndmin=2)
+    missing = [name for name in names if name not in header]
+    if missing or not len(rows):
+        raise MeasureError(f"{path}: no rows or no column {' '.join(missing)}")
+    return [rows[:, header.index(name)] for name in names]
+
+
+def loop_gain(spec, out):
+    """Magnitude and phase of the Tian loop gain through resonance, both ranges, four corners."""
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5.2), sharex=True)
+    for column, (bench, _, label) in enumerate(RANGES):
+        for corner in CORNERS:
+            freq, gain, phase = read_columns(spec / bench / corner / "loop.txt",
+                                             ("frequency", "gain", "phase_deg"))
+            axes[0, column].plot(freq / 1e6, gain, lw=1, label=corner)
+            axes[1, column].plot(freq / 1e6, phase, lw=1, label=corner)
+        axes[0, column].set_title(label, fontsize=9)
+        axes[0, column].axhline(0, color="grey", lw=0.6)
+        axes[1, column].axhline(0, color="grey", lw=0.6)
+        axes[1, column].set_ylim(-180, 180)
+        axes[1, column].set_xlabel("frequency (MHz)")
+        for axis in axes[:, column]:
+            axis.grid(True, lw=0.4)
+    axes[0, 0].set_ylabel("|T| (dB)")
+    axes[1, 0].set_ylabel("phase of T (degrees)")
+    axes[0, 1].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def start_envelopes(spec, out):
+    """XI envelope from the supply ramp, both ranges, four corners."""
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    for column, (_, bench, label) in enumerate(RANGES):
+        for corner in CORNERS:
+            time, xi, _, _ = read_wave(spec / bench / corner / "wave.txt")
+            grid, xi_grid = resample(time, xi, step=10e-12)
+            envelope_time, envelope_value = envelope(grid, xi_grid, PERIOD)
+            axes[column].semilogy(envelope_time * 1e6, np.maximum(envelope_value, 1e-10) * 1e3,
+                                  lw=1, label=corner)
+        axes[column].set_title(label, fontsize=9)
+        axes[column].set_xlabel("time (us)")
+        axes[column].set_ylim(1e-6, 1e3)
+        axes[column].grid(True, which="major", lw=0.4)
+    axes[0].set_ylabel("XI envelope (mV)")
+    axes[1].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def clock_steady(spec, out, span=5e-9):
+    """XI and CLK over the last few periods of the typical full-range record."""
+    time, xi, clk, _ = read_wave(spec / "start_full" / "tt" / "wave.txt")
+    grid, xi_grid, clk_grid = resample(time, xi, clk, step=2e-12)
+    keep = grid >= grid[-1] - span
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 3.6), sharex=True)
+    upper.plot((grid[keep] - grid[keep][0]) * 1e9, xi_grid[keep] * 1e3, lw=1)
+    upper.set_ylabel("XI (mV)")
+    lower.plot((grid[keep] - grid[keep][0]) * 1e9, clk_grid[keep], lw=1)
+    lower.set_ylabel("CLK (V)")
+    lower.set_xlabel("time (ns)")
+    for axis in (upper, lower):
+        axis.grid(True, lw=0.4)
+    upper.set_title("start_full, tt, last 5 ns of the record", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
+def datasheet(build, folder):
+    spec = Path(build) / "spec"
+    folder = Path(folder)
+    loop_gain(spec, folder / "loop_gain.png")
+    start_envelopes(spec, folder / "xi_envelopes.png")
+    clock_steady(spec, folder / "clk_steady.png")
+
+
 def main():
-    parser = argparse.ArgumentParser(description="XI envelope and CLK of a start-up record, as a PNG.")
-    parser.add_argument("wave")
-    parser.add_argument("out")
-    parser.add_argument("--vdd", type=float, required=True)
+    parser = argparse.ArgumentParser(description="Plots of sign-off records, as PNG files.")
+    parser.add_argument("--vdd", type=float)
     parser.add_argument("--title", default="")
+    parser.add_argument("--datasheet", action="store_true",
+                        help="first argument is a sign-off build folder, second the output folder")
+    parser.add_argument("source")
+    parser.add_argument("out")
     args = parser.parse_args()
     try:
-        xi_envelope(args.wave, args.title, args.out, args.vdd)
-    except MeasureError as error:
-        print(f"plots: {args.wave}: {error}", file=sys.stderr)
+        if args.datasheet:
+            datasheet(args.source, args.out)
+        elif args.vdd is None:
+            parser.error("--vdd is needed for an envelope plot")
+        else:
+            xi_envelope(args.source, args.title, args.out, args.vdd)
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"plots: {args.source}: {error}", file=sys.stderr)
         return 1
     return 0
 

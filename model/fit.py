@@ -39,11 +39,17 @@ DRIVE_CYCLES = 12  # read at the end of each step
 SWEEP_SPAN = 0.5  # V either side of the G3 bias
 
 # TRANSIENTS
-STOP = 1.5e-6
+# Both records load XI with the squarer's transistors and CLK with 20 fF, as in the macro. The
+# squarer damps the amplitude ringing of the full range at ss_cold, which an unloaded amplifier
+# keeps up for microseconds.
+SQUARER = "xsq xi clk sq_rail vdd 0 sculpin_squarer\nCCLK clk 0 20f"
+# At ss_cold the full range rings in amplitude with a period near 0.6 us after the burst, so each
+# window spans about one period, and the last two windows are compared.
+STOP = 2.0e-6
 STEP = 25e-12
 KICK_CYCLES = 90  # 0.149 us at 602.5 MHz
 FIRST_KICK = 0.2  # V, resized from the first model run
-WINDOW = 0.6e-6  # s, amplitude window at the end, read as two halves
+WINDOW = 0.6e-6  # s, amplitude window at the end
 SETTLE = 0.02
 
 
@@ -92,14 +98,18 @@ def columns(path, count):
     return data.T
 
 
-def transistor_preamble(vdd, level):
+def transistor_supply(vdd, level):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     return f""".include {header}
 .include {netlist}
 VSUP vdd 0 dc {vdd}
-IREF vdd iref dc {IREF}
 VRANGE range 0 dc {level}
+"""
+
+
+def transistor_preamble(vdd, level):
+    return transistor_supply(vdd, level) + f"""IREF vdd iref dc {IREF}
 xbias iref range vbp1 vbp2 vbp3 vdd 0 sculpin_bias
 """
 
@@ -274,7 +284,7 @@ def tanh_ratio(x):
 # RECORDS
 
 def steady_amplitude(path):
-    """Mean XI envelope over the last window, if its two halves agree."""
+    """Mean XI envelope over the last window, if the window before agrees with it."""
     time, xi = columns(path, 2)
     check_samples(time, (xi,))
     if time[-1] < STOP * (1 - 1e-3):
@@ -284,13 +294,13 @@ def steady_amplitude(path):
     period = dominant_period(grid[final], xi[final])
     envelope_time, envelope_value = envelope(grid, xi, period)
     final = envelope_time >= envelope_time[-1] - WINDOW
-    middle = envelope_time[-1] - WINDOW / 2
-    earlier = np.mean(envelope_value[final & (envelope_time < middle)])
-    later = np.mean(envelope_value[envelope_time >= middle])
+    before = (envelope_time >= envelope_time[-1] - 2 * WINDOW) & ~final
+    earlier = np.mean(envelope_value[before])
+    later = np.mean(envelope_value[final])
     change = (later - earlier) / later
     if abs(change) > SETTLE:
-        raise FitError(f"{path.name}: XI envelope has not settled, the halves of the last "
-                       f"{WINDOW * 1e6:g} us differ by {change * 100:+.2f}%")
+        raise FitError(f"{path.name}: XI envelope has not settled, the last two {WINDOW * 1e6:g} us "
+                       f"windows differ by {change * 100:+.2f}%")
     kicked = np.mean(envelope_value[np.abs(envelope_time - KICK_CYCLES / FREQ) < 5 / FREQ])
     return float(np.mean(envelope_value[final])), float(kicked), 1.0 / period
 
@@ -300,6 +310,7 @@ def record(folder, name, circuit, rx, kick, extra=""):
 {extra}.include {KICK}
 {circuit}
 xres xi xo 0 saw_resonator_kick rx={rx} kick={kick} kick_freq={FREQ} kick_cycles={KICK_CYCLES}
+{SQUARER}
 .control
 set num_threads=1
 save v(xi)
@@ -316,8 +327,7 @@ wrdata {name}.txt v(xi)
 def model_record(folder, name, vdd, level, rx, kick, values):
     parameters = " ".join(f"{key}_{suffix}={value:.6g}" for suffix, fitted in values.items()
                           for key, value in fitted.items())
-    circuit = f"""VSUP vdd 0 dc {vdd}
-VRANGE range 0 dc {level}
+    circuit = f"""{transistor_supply(vdd, level)}
 .model amp sculpin_amp_model {parameters}
 namp xi xo range vdd 0 amp"""
     extra = f".control\npre_osdi {folder / 'sculpin_amp.osdi'}\n.endc\n"
@@ -346,7 +356,7 @@ def fit_range(folder, vdd, name, level):
         "vxi": blocks["vxi"], "vxo": blocks["vxo"],
     }
     small = np.interp(FREQ, blocks["freq"], np.abs(blocks["y21"]))
-    extra = {"fit_error_pct": worst * 100, "gm3_ms": gm3 * 1e3, "cutoff_ma": isat_sweep * 1e3,
+    extra = {"pole_fit_residual_pct": worst * 100, "gm3_ms": gm3 * 1e3, "cutoff_ma": isat_sweep * 1e3,
              "y21_ms": small * 1e3}
     return parameters, extra, levels, np.abs(admittances) / small, np.angle(admittances / small, deg=True)
 
