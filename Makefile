@@ -73,6 +73,28 @@ crossings: pex
 range-switch: pex
 	signoff sim $(CONFIG) range_switch --corner tt,ss_hot -j $(CORES) --out $(SWEEP)_range_switch
 
+# MODEL SWEEPS
+# Each corner fits the model as the model testbench does, then sweeps the model alone.
+.PHONY: model-rx model-supply amplitude-rx
+
+# the model against Rx at the four corners, with the transistor check points at tt
+model-rx: pex
+	signoff sim $(CONFIG) model_sweep --corner $(CORNERS) --at transistor_rx=1 --samples 0 -j $(CORES) \
+		--out $(SWEEP)_model_rx
+
+# model and transistor frequency against supply, one fit at each supply, and the pushing of each corner
+model-supply: pex
+	signoff sim $(CONFIG) model_sweep --corner $(CORNERS) --at vdd=$(SUPPLIES) --samples 0 -j $(CORES) \
+		--out $(SWEEP)_model_supply
+	$(PYTHON) model/sweep.py --pushing $(SWEEP)_model_supply
+
+SUPPLIES ?= 1.08,1.2,1.32
+
+# doc/amplitude_rx.png from the model-rx folder, named by RUN; needs matplotlib
+amplitude-rx:
+	test -n "$(RUN)" || { echo 'name the run that made $(SWEEP)_model_rx, as RUN="make model-rx of <commit>"'; exit 1; }
+	$(PYTHON) doc/plots.py --amplitude-rx $(SWEEP)_model_rx doc/amplitude_rx.png --title "$(RUN)"
+
 # LAYOUT
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 DRAWN = sculpin_amp sculpin_bias
