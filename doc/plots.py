@@ -120,6 +120,49 @@ def clock_steady(spec, out, span=5e-9):
     plt.close(figure)
 
 
+def amplitude_rx(build, out, title):
+    """Steady XI amplitude of the model against Rx, both ranges, from the sweep.csv of each corner."""
+    found = {}
+    for path in sorted((Path(build) / "spec" / "model_sweep").glob("*/sweep.csv")):
+        corner = next((name for name in CORNERS if path.parent.name == name
+                       or path.parent.name.startswith(name + "_")), None)
+        if corner is None:
+            continue
+        with open(path, encoding="ascii") as handle:
+            header = handle.readline().strip().split(",")
+            rows = [line.strip().split(",") for line in handle if line.strip()]
+        if header[:3] != ["range", "rx_kohm", "amp_mv"]:
+            raise MeasureError(f"{path}: unexpected columns {' '.join(header)}")
+        found[corner] = rows
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise MeasureError(f"{build}: no sweep.csv for {' '.join(missing)}")
+
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    for axis, (name, label, rx) in zip(axes, (("full", "full range", 8.95), ("econ", "economy range", 3.0))):
+        for corner in CORNERS:
+            points = [(float(row[1]), float(row[2])) for row in found[corner] if row[0] == name and row[2]]
+            if points:
+                line, = axis.plot(*zip(*points), marker="o", ms=3, lw=1, label=corner)
+            # Open markers where the model holds the kicked amplitude but does not start from 1 mV
+            held = [(float(row[1]), float(row[2])) for row in found[corner]
+                    if row[0] == name and row[2] and not row[3]]
+            if held:
+                axis.plot(*zip(*held), ls="none", marker="o", ms=6, mfc="white", color=line.get_color())
+        axis.axvline(rx, color="grey", lw=0.6, ls="--")
+        axis.set_title(f"{label}, specified Rx {rx:g} kOhm", fontsize=9)
+        axis.set_xlabel("Rx (kOhm)")
+        axis.set_xlim(0, 12.5)
+        axis.grid(True, lw=0.4)
+    axes[0].set_ylabel("steady XI amplitude (mV)")
+    axes[0].set_ylim(bottom=0)
+    axes[1].legend(fontsize=8)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
 def datasheet(build, folder):
     spec = Path(build) / "spec"
     folder = Path(folder)
@@ -134,12 +177,16 @@ def main():
     parser.add_argument("--title", default="")
     parser.add_argument("--datasheet", action="store_true",
                         help="first argument is a sign-off build folder, second the output folder")
+    parser.add_argument("--amplitude-rx", action="store_true",
+                        help="first argument is a make model-rx folder, second the PNG")
     parser.add_argument("source")
     parser.add_argument("out")
     args = parser.parse_args()
     try:
         if args.datasheet:
             datasheet(args.source, args.out)
+        elif args.amplitude_rx:
+            amplitude_rx(args.source, args.out, args.title)
         elif args.vdd is None:
             parser.error("--vdd is needed for an envelope plot")
         else:
