@@ -103,3 +103,108 @@ At ss_hot the full-range transistor envelope wanders by about 1 mV with a period
 the model sits 12 % high. At ss_cold the full-range transistor envelope does not settle. After the
 burst it swings between about 18 and 36 mV with a period near 0.6 us, which is the slow, lightly
 damped recovery also seen in start_full at ss_cold, so the testbench stops with no figure there.
+
+Sweeps of the model
+-------------------
+
+The command testbench `model_sweep` (`python3 model/sweep.py`) fits the model at its corner by
+running `model/fit.py` whole, then runs the model alone against the bench resonator. At each Rx
+it makes two records.
+
+* A start-up record of 6 us from a kick that leaves XI near 0.5 mV. The start-up time runs from
+  the last rise of the XI envelope through 1 mV to 90 % of its final value.
+* A kicked record of 2 us that starts near the final amplitude, with the kick scaled from the
+  start-up record. It gives the steady amplitude and the frequency, with the settling rule of the
+  fit (the last two 0.6 us windows within 2 %).
+
+The sweep's model records leave out the squarer, because its transistors make a 2 us record take
+about 70 s where the model alone takes 2 s. The fit's own records keep the squarer, and at the
+specified Rx the model reads 0.7 to 1.9 mV (2 to 5 %) lower with it than without it at the
+four corners. The frequency is taken from a line fitted to the rising mean crossings of XI over the last
+0.6 us of a record.
+
+The figures below are from `make model-rx CORES=3` (`signoff sim signoff/sculpin.toml
+model_sweep --corner tt,ss_cold,ss_hot,ff_cold --at transistor_rx=1 --samples 0 -j 3`), with the
+model fitted on the extracted amplifier and mirror of commit 4a81277. The run took 27 min on three
+cores, 12 to 13 min of CPU at each corner and 27 min at tt with the transistor records.
+
+Steady XI amplitude in mV, zero to peak, model without the squarer:
+
+=======  =====  ====  =====  ====  ====  ====  ====  ====  ====  ====
+corner   range  1k    2k     3k    4k    6k    8k    8.95k 10k   12k
+=======  =====  ====  =====  ====  ====  ====  ====  ====  ====  ====
+tt       full   none  104.4  80.8  67.5  52.4  43.1  39.6  36.1  29.5
+tt       econ   none  49.2   38.9  33.0  26.2  21.9  20.4  18.8  16.3
+ss_cold  full   none  82.6   65.2  55.4  44.1  37.3  34.8  32.4  28.4
+ss_cold  econ   none  37.8   30.5  26.3  21.3  18.3  17.1  16.1  14.3
+ss_hot   full   none  115.0  88.9  74.3  57.5  47.3  43.4  39.5  32.4
+ss_hot   econ   none  54.2   43.0  36.5  29.0  24.4  22.7  21.0  18.2
+ff_cold  full   none  96.2   74.3  61.9  47.6  38.6  35.2  31.7  24.9
+ff_cold  econ   none  42.7   33.5  28.2  21.9  17.9  16.4  14.9  12.2
+=======  =====  ====  =====  ====  ====  ====  ====  ====  ====  ====
+
+Start-up time from 1 mV to 90 % of the final amplitude in us:
+
+=======  =====  ====  ====  ====  ====  ====  ====  =====  ====  ====
+corner   range  1k    2k    3k    4k    6k    8k    8.95k  10k   12k
+=======  =====  ====  ====  ====  ====  ====  ====  =====  ====  ====
+tt       full   1.22  0.70  0.54  0.48  0.48  0.60  0.73   1.04  none
+tt       econ   1.07  0.58  0.42  0.35  0.29  0.28  0.29   0.29  0.34
+ss_cold  full   1.13  0.62  0.46  0.40  0.36  0.38  0.41   0.47  0.73
+ss_cold  econ   0.99  0.52  0.37  0.30  0.24  0.21  0.21   0.21  0.21
+ss_hot   full   1.23  0.70  0.54  0.48  0.47  0.56  0.65   0.83  2.73
+ss_hot   econ   1.08  0.58  0.42  0.35  0.29  0.28  0.28   0.29  0.32
+ff_cold  full   1.20  0.70  0.54  0.48  0.46  0.55  0.64   0.82  2.66
+ff_cold  econ   1.09  0.61  0.45  0.38  0.33  0.33  0.34   0.35  0.42
+=======  =====  ====  ====  ====  ====  ====  ====  =====  ====  ====
+
+In the model both ranges sustain every resonator from 2 to 12 kOhm at the four corners, so the
+economy range would hold the 8.95 kOhm resonator too (16 to 23 mV). Note that the model is only
+fitted at the specified Rx, so this is the model's answer and not the transistors'. The full range
+at tt holds 12 kOhm once kicked but does not start, and its envelope falls from 0.27 to 0.03 mV
+over the 6 us record. The likely cause is that the small-signal negative resistance is then below
+12 kOhm while the compressed transconductance at 30 mV gives more, as in a Pierce whose gm lies
+above the optimum.
+At ss_hot and ff_cold the full range needs 2.7 us at 12 kOhm, so that point is near the edge there
+too.
+
+At 1 kOhm the kicked record has not settled after 2 us (the last two windows differ by 5 to 7 %),
+because the loaded Q of the resonator is highest there. The start-up records settle, so the model
+does oscillate at 1 kOhm, and a longer kicked record is needed for its amplitude.
+
+`make amplitude-rx RUN="..."` draws `doc/amplitude_rx.png` from the same folder. An open marker
+is a point that holds when kicked but does not start from 1 mV.
+
+.. image:: amplitude_rx.png
+
+Model against transistors
+-------------------------
+
+The fit's records give the frequency at the specified Rx, model and transistors both with the
+squarer. Frequencies in MHz from `make model-rx CORES=3`:
+
+=======  ==========  ================  =====  ==========  ================  =====
+corner   full model  full transistors  ppm    econ model  econ transistors  ppm
+=======  ==========  ================  =====  ==========  ================  =====
+tt       602.2917    602.4705          -297   602.0239    602.0590          -58
+ss_cold  601.8294    not settled       none   601.7299    601.8637          -222
+ss_hot   602.2293    602.5442          -523   601.9638    602.0567          -154
+ff_cold  602.4047    602.4849          -133   602.0728    602.0510          +36
+=======  ==========  ================  =====  ==========  ================  =====
+
+At tt the transistor records of `fit.transistor_record` were also run at Rx points away from the
+specified ones, each from the kick that brought the model near its own amplitude there. Model and
+transistors both carry the squarer. Amplitudes are in mV.
+
+=====  =======  ===========  ===========  =========================
+range  Rx       model        transistors  difference
+=====  =======  ===========  ===========  =========================
+full   2 kOhm   101.75       not settled  none (+2.2 % over 0.6 us)
+full   12 kOhm  27.77        27.86        -0.3 %
+econ   1 kOhm   not settled  not settled  none (+6.9 % and +7.6 %)
+econ   6 kOhm   25.20        26.65        -5.4 %
+=====  =======  ===========  ===========  =========================
+
+The frequency offset at 12 kOhm full is -322 ppm (602.8229 against 603.0172 MHz) and at 6 kOhm
+economy -89 ppm (601.6969 against 601.7504 MHz), close to the offsets at the specified Rx. The
+low-Rx points need longer records, for the same reason as the model sweep at 1 kOhm.
