@@ -3,6 +3,7 @@ import contextlib
 import csv
 import io
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -245,28 +246,29 @@ def main():
 
 
 # PUSHING
-# Reads the values.csv of a signoff sim run with --at vdd=LOW,...,HIGH and prints the frequency
-# change of each corner between the lowest and the highest supply.
+# Reads the command.log of every run of a signoff sim with --at vdd=LOW,...,HIGH, since values.csv
+# holds only figures that a row reads, and prints the frequency change of each corner between the
+# lowest and the highest supply.
 
 def pushing(build):
     table = {}
-    with open(Path(build) / "spec" / "values.csv", newline="") as handle:
-        for row in csv.DictReader(handle):
-            bench, _, figure = row["row"].partition(".")
-            if bench != "model_sweep" or not figure.startswith("freq_mhz_"):
-                continue
-            corner, _, supply = row["where"].partition(" vdd=")
-            table.setdefault((corner, figure), {})[float(supply)] = float(row["value"])
+    for log in sorted((Path(build) / "spec" / "model_sweep").glob("*_vdd_*/command.log")):
+        corner, _, supply = log.parent.name.rpartition("_vdd_")
+        for figure, value in re.findall(r"^(freq_mhz_\w+) = (\S+)$", log.read_text(), re.MULTILINE):
+            table.setdefault((corner, figure[9:]), {})[float(supply)] = float(value)
     if not table:
-        raise SweepError(f"{build}: no model_sweep frequencies at several supplies")
+        raise SweepError(f"{build}: no model_sweep frequencies at any supply")
+    lone = []
     for (corner, figure), supplies in sorted(table.items()):
-        low, high = min(supplies), max(supplies)
         if len(supplies) < 2:
-            print(f"{corner} {figure[9:]}: one supply only")
+            lone.append(f"{corner} {figure}")
             continue
+        low, high = min(supplies), max(supplies)
         change = (supplies[high] - supplies[low]) / supplies[low] * 1e6
         line = "  ".join(f"{supply:g} V {supplies[supply]:.4f} MHz" for supply in sorted(supplies))
-        print(f"{corner:8s} {figure[9:]:18s} {line}  pushing {change:+.0f} ppm")
+        print(f"{corner:8s} {figure:18s} {line}  pushing {change:+.0f} ppm")
+    if lone:
+        raise SweepError(f"{build}: one supply only for {', '.join(lone)}")
 
 
 if __name__ == "__main__":
