@@ -208,3 +208,26 @@ econ   6 kOhm   25.20        26.65        -5.4 %
 The frequency offset at 12 kOhm full is -322 ppm (602.8229 against 603.0172 MHz) and at 6 kOhm
 economy -89 ppm (601.6969 against 601.7504 MHz), close to the offsets at the specified Rx. The
 low-Rx points need longer records, for the same reason as the model sweep at 1 kOhm.
+
+Frequency against supply
+------------------------
+
+`make model-supply` runs the same testbench with `--at vdd=1.08,1.2,1.32`, so that every supply
+has its own fit, and prints the change between the lowest and the highest supply. So far it has
+only run at tt, at the two end supplies, as `make -o pex model-supply CORNERS=tt
+SUPPLIES=1.08,1.32 CORES=1` (25 min, model fitted on the extracted amplifier and mirror of commit
+4a81277). Frequencies in MHz at the specified Rx, both with the squarer:
+
+=====  =======  ========  ========  =============
+range  netlist  1.08 V    1.32 V    pushing (ppm)
+=====  =======  ========  ========  =============
+full   model    602.4183  602.2013  -360
+full   extract  602.6411  602.3474  -487
+econ   model    602.0739  601.9753  -164
+econ   extract  602.1350  601.9918  -238
+=====  =======  ========  ========  =============
+
+The model follows the sign of the pushing and about three quarters of its size in both ranges.
+Its offset from the transistors is -370 ppm at 1.08 V and -243 ppm at 1.32 V in the full range.
+These records start from a kick with the fixed 602.5 MHz burst, so the transistor figure is not
+the one of the pushing testbench (377 ppm, a supply step with CLK measured).
