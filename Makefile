@@ -84,7 +84,7 @@ model-rx: pex
 
 # model and transistor frequency against supply, one fit at each supply, and the pushing of each corner
 model-supply: pex
-	signoff sim $(CONFIG) model_sweep --corner $(CORNERS) --at vdd=$(SUPPLIES) --samples 0 -j $(CORES) \
+	signoff sim $(CONFIG) model_supply --corner $(CORNERS) --at vdd=$(SUPPLIES) --samples 0 -j $(CORES) \
 		--out $(SWEEP)_model_supply
 	$(PYTHON) model/sweep.py --pushing $(SWEEP)_model_supply
 

@@ -297,3 +297,14 @@ No fix went in, since shorter pseudo-resistors load D1 and XI and narrow the win
 while the stage biases settle"). The kicked records (phase noise, pushing, the model testbench) take a smaller kick and
 average over one period of the ringing.
 
+Model testbench with no figure at ss_cold
+-----------------------------------------
+
+The first model testbench ran the amplifier and the mirror alone for 1.5 us after the burst and
+read the last 0.6 us in two halves. At ss_cold the full-range transistor record gave no figure:
+its XI amplitude swung between 19 and 46 mV with a period near 0.7 us and did not decay (the
+amplitude ringing above, undamped without the squarer's load). With the squarer loading XI in both
+records and 2 us records the ringing decayed, but the last two 0.6 us windows still differed by
+2.5 %, because the burst overshot the final amplitude by a third. The burst now ends at 0.7 of the
+final amplitude and the transistor records run for 3 us (model testbench notes).
+

@@ -70,13 +70,20 @@ transistor at the high peaks) is therefore outside the fit.
 Comparison with the transistors
 -------------------------------
 
-Each range is then run twice for 1.5 us with the bench resonator, once with the model and once
-with the extracted amplifier and mirror. Both records start from the DC operating point. The
-resonator of `benches/kick.inc` drives a 602.5 MHz burst of 90 cycles (0.15 us) in series with the
-motional arm, sized from a first model run so that the record starts near its final amplitude.
-The steady amplitude is the mean XI envelope of the last 0.6 us, and it is only taken when the two
-halves of that window agree within 2 %. error_pct is the worse range's difference from the
-transistor amplitude, in percent of it.
+Each range is then run twice with the bench resonator, for 2 us with the model and for 3 us with
+the extracted amplifier and mirror. In both records the squarer's transistors load XI and drive
+20 fF, as in the macro. Both records start from the DC operating point. The resonator of
+`benches/kick.inc` drives a 602.5 MHz burst of 90 cycles (0.15 us) in series with the motional
+arm, sized from a first model run so that it ends at 0.7 of the final amplitude, since the swing
+keeps rising for about 0.1 us after the burst. The steady amplitude is the mean XI envelope of the
+last 0.6 us, and it is only taken when the 0.6 us before agrees within 2 %. error_pct is the worse
+range's difference from the transistor amplitude, in percent of it.
+
+The squarer, the burst size and the longer transistor records all come from the full range at
+ss_cold. There the amplitude of the amplifier alone rang about its mean with a period near 0.7 us
+and did not decay within 2 us (XI between 19 and 46 mV), and the squarer's load damps it. With a
+burst that overshot, the ringing with the squarer still left the last two windows of a 2 us record
+2.5 % apart, and with the smaller burst 1.97 %, too close to the 2 % rule to rely on.
 
 Results
 -------
@@ -107,8 +114,8 @@ damped recovery also seen in start_full at ss_cold, so the testbench stops with 
 Sweeps of the model
 -------------------
 
-The command testbench `model_sweep` (`python3 model/sweep.py`) fits the model at its corner by
-running `model/fit.py` whole, then runs the model alone against the bench resonator. At each Rx
+The command testbench `model_sweep` (`python3 model/sweep.py`) fits the model at its corner with
+the fit of `model/fit.py`, then runs the model alone against the bench resonator. At each Rx
 it makes two records.
 
 * A start-up record of 6 us from a kick that leaves XI near 0.5 mV. The start-up time runs from

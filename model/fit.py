@@ -43,12 +43,17 @@ SWEEP_SPAN = 0.5  # V either side of the G3 bias
 # squarer damps the amplitude ringing of the full range at ss_cold, which an unloaded amplifier
 # keeps up for microseconds.
 SQUARER = "xsq xi clk sq_rail vdd 0 sculpin_squarer\nCCLK clk 0 20f"
-# At ss_cold the full range rings in amplitude with a period near 0.6 us after the burst, so each
-# window spans about one period, and the last two windows are compared.
+# At ss_cold the full range rings in amplitude with a period near 0.65 us after the burst, decaying
+# by about a third in each period, so the transistor records run longer than the model's and each
+# window spans about one period of the ringing. The last two windows are compared.
 STOP = 2.0e-6
+TRANSISTOR_STOP = 3.0e-6
 STEP = 25e-12
 KICK_CYCLES = 90  # 0.149 us at 602.5 MHz
 FIRST_KICK = 0.2  # V, resized from the first model run
+# The amplitude keeps rising for about 0.1 us after the burst, and an overshoot sets off the
+# ringing, so the burst is sized to end at 0.7 of the amplitude that the first model run reaches.
+BURST_SHARE = 0.7
 WINDOW = 0.6e-6  # s, amplitude window at the end
 SETTLE = 0.02
 
@@ -140,6 +145,7 @@ ac dec 100 {FIT_LOW} {FIT_HIGH}
 let y21 = i(vxm)/v(xi)
 let y11 = -i(vdrive)/v(xi)
 set wr_singlescale
+option numdgt=12
 wrdata {name}_y21.txt y21 y11
 alter vdrive ac=0
 alter vxo ac=1
@@ -211,6 +217,7 @@ set num_threads=1
 dc VG3 {low} {high} 5m
 let sink = -i(vxo)
 set wr_singlescale
+option numdgt=12
 wrdata {name}.txt sink
 .endc
 .end
@@ -252,6 +259,7 @@ save v(xi) i(vxm)
 tran 10p {stop} 0 {STEP}
 let sink = -i(vxm)
 set wr_singlescale
+option numdgt=12
 wrdata {name}.txt v(xi) sink
 .endc
 .end
@@ -283,11 +291,11 @@ def tanh_ratio(x):
 
 # RECORDS
 
-def steady_amplitude(path):
+def steady_amplitude(path, stop=STOP):
     """Mean XI envelope over the last window, if the window before agrees with it."""
     time, xi = columns(path, 2)
     check_samples(time, (xi,))
-    if time[-1] < STOP * (1 - 1e-3):
+    if time[-1] < stop * (1 - 1e-3):
         raise FitError(f"{path.name} ends at {time[-1] * 1e6:.4f} us")
     grid, xi = resample(time, xi, step=STEP / 2)
     final = grid >= grid[-1] - WINDOW
@@ -305,41 +313,40 @@ def steady_amplitude(path):
     return float(np.mean(envelope_value[final])), float(kicked), 1.0 / period
 
 
-def record(folder, name, circuit, rx, kick, extra=""):
+def record(folder, name, circuit, rx, kick, extra="", stop=STOP, squarer=True):
     deck = f"""{name}
 {extra}.include {KICK}
 {circuit}
 xres xi xo 0 saw_resonator_kick rx={rx} kick={kick} kick_freq={FREQ} kick_cycles={KICK_CYCLES}
-{SQUARER}
+{SQUARER if squarer else ""}
 .control
 set num_threads=1
 save v(xi)
-tran 10p {STOP} 0 {STEP}
+tran 10p {stop} 0 {STEP}
 set wr_singlescale
+option numdgt=12
 wrdata {name}.txt v(xi)
 .endc
 .end
 """
     ngspice(folder, name, deck)
-    return steady_amplitude(folder / f"{name}.txt")
+    return steady_amplitude(folder / f"{name}.txt", stop)
 
 
-def model_record(folder, name, vdd, level, rx, kick, values):
+def model_record(folder, name, vdd, level, rx, kick, values, stop=STOP, squarer=True):
     parameters = " ".join(f"{key}_{suffix}={value:.6g}" for suffix, fitted in values.items()
                           for key, value in fitted.items())
     circuit = f"""{transistor_supply(vdd, level)}
 .model amp sculpin_amp_model {parameters}
 namp xi xo range vdd 0 amp"""
     extra = f".control\npre_osdi {folder / 'sculpin_amp.osdi'}\n.endc\n"
-    return record(folder, name, circuit, rx, kick, extra)
+    return record(folder, name, circuit, rx, kick, extra, stop, squarer)
 
 
-def transistor_record(folder, name, vdd, level, rx, kick):
+def transistor_record(folder, name, vdd, level, rx, kick, stop=TRANSISTOR_STOP):
     circuit = transistor_preamble(vdd, level) + "xamp xi xo vbp1 vbp2 vbp3 range vdd 0 sculpin_amp"
-    return record(folder, name, circuit, rx, kick)
+    return record(folder, name, circuit, rx, kick, stop=stop)
 
-
-# MAIN
 
 def fit_range(folder, vdd, name, level):
     blocks = small_signal(folder, f"small_{name}", vdd, level)
@@ -361,9 +368,9 @@ def fit_range(folder, vdd, name, level):
     return parameters, extra, levels, np.abs(admittances) / small, np.angle(admittances / small, deg=True)
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def fit_model(folder, vdd):
+    """Compile the model and fit both ranges. Returns the RANGE levels, the fitted parameters,
+    the burst size of each range and the fit's own figures."""
     spiceinit(folder)
     compiled = subprocess.run(["openvaf", str(SOURCE), "-o", str(folder / "sculpin_amp.osdi")],
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -402,8 +409,23 @@ def main():
         order = np.argsort(ratio)
         target = float(np.interp(needed, ratio[order], drive[order]))
         fitted["isat"] *= target / amplitude
-        kicks[name] = FIRST_KICK * target / kicked
+        kicks[name] = BURST_SHARE * FIRST_KICK * target / kicked
         figures[f"compression_{name}"] = needed
+
+    scale = {"g0": ("ms", 1e3), "isat": ("ma", 1e3), "f1": ("mhz", 1e-6), "f2": ("mhz", 1e-6),
+             "c1": ("ff", 1e15), "g1": ("ms", 1e3), "c2": ("ff", 1e15), "g2": ("ms", 1e3),
+             "vxi": ("v", 1.0), "vxo": ("v", 1.0)}
+    for name, fitted in values.items():
+        for key in PARAMETERS:
+            unit, factor = scale[key]
+            figures[f"{key}_{unit}_{name}"] = fitted[key] * factor
+    return levels, values, kicks, figures
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    levels, values, kicks, figures = fit_model(folder, vdd)
 
     # RECORDS
     worst = 0.0
@@ -418,13 +440,6 @@ def main():
         figures[f"error_pct_{name}"] = error
         figures[f"kick_mv_{name}"] = kicks[name] * 1e3
 
-    for name, fitted in values.items():
-        scale = {"g0": ("ms", 1e3), "isat": ("ma", 1e3), "f1": ("mhz", 1e-6), "f2": ("mhz", 1e-6),
-                 "c1": ("ff", 1e15), "g1": ("ms", 1e3), "c2": ("ff", 1e15), "g2": ("ms", 1e3),
-                 "vxi": ("v", 1.0), "vxo": ("v", 1.0)}
-        for key in PARAMETERS:
-            unit, factor = scale[key]
-            figures[f"{key}_{unit}_{name}"] = fitted[key] * factor
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_min"] = (usage.ru_utime + usage.ru_stime) / 60
     figures["error_pct"] = worst

@@ -1,7 +1,5 @@
 import argparse
-import contextlib
 import csv
-import io
 import os
 import re
 import resource
@@ -35,58 +33,30 @@ class SweepError(Exception):
 
 
 # FIT
-# The isat scaling and the kick sizing run inside fit.main(), which has no hook for them. The fit
-# therefore runs whole, and its record functions are wrapped to keep the fitted parameters, the
-# kicks and the transistor results. A transistor record that does not settle is noted instead of
-# stopping the sweep, because the model sweep needs only the fit.
+# The model testbench's fit, then its model and transistor records at the specified resonators. A
+# transistor record that does not settle is noted instead of stopping the sweep, since the model
+# sweep needs only the fit.
 
-def run_fit(folder):
-    kept = {"values": None, "model": {}, "transistors": {}}
-    model_record = fit.model_record
-    transistor_record = fit.transistor_record
-
-    def watch_model(record_folder, name, vdd, level, rx, kick, values):
-        result = model_record(record_folder, name, vdd, level, rx, kick, values)
-        kept["values"] = values
-        kept["model"][name] = (kick, *result)
-        return result
-
-    def watch_transistors(record_folder, name, vdd, level, rx, kick):
+def run_fit(folder, vdd):
+    levels, values, kicks, _ = fit.fit_model(folder, vdd)
+    kept = {"values": values, "model": {}, "transistors": {}}
+    for name, setting in fit.RANGES.items():
+        point = (vdd, levels[name], setting["rx"], kicks[name])
+        result = fit.model_record(folder, f"model_{name}", *point, values)
+        kept["model"][f"model_{name}"] = (kicks[name], *result)
         try:
-            result = transistor_record(record_folder, name, vdd, level, rx, kick)
+            result = fit.transistor_record(folder, f"transistors_{name}", *point)
         except (fit.FitError, MeasureError) as error:
-            absent(error, name)
-            kept["transistors"][name] = None
-            return float("nan"), float("nan"), float("nan")
-        kept["transistors"][name] = (kick, *result)
-        return result
-
-    printed = io.StringIO()
-    fit.model_record, fit.transistor_record = watch_model, watch_transistors
-    try:
-        with contextlib.redirect_stdout(printed):
-            fit.main()
-    finally:
-        fit.model_record, fit.transistor_record = model_record, transistor_record
-        (folder / "fit.txt").write_text(printed.getvalue())
-    if kept["values"] is None:
-        raise SweepError("the fit ran no model record")
+            absent(error, f"transistors_{name}")
+            kept["transistors"][f"transistors_{name}"] = None
+            continue
+        kept["transistors"][f"transistors_{name}"] = (kicks[name], *result)
     return kept
 
 
 # The sweep's model records leave out the squarer, whose PSP transistors make a 2 us record take
 # about 70 s where the model alone takes 2 s. The check points and the fit's own records keep it,
 # and the fit's model record at the specified Rx gives the squarer's share of the amplitude.
-@contextlib.contextmanager
-def sweep_records(stop=None):
-    saved = fit.STOP, fit.SQUARER
-    fit.STOP = stop or fit.STOP
-    fit.SQUARER = ""
-    try:
-        yield
-    finally:
-        fit.STOP, fit.SQUARER = saved
-
 
 # MEASUREMENT
 
@@ -133,12 +103,12 @@ def model_point(folder, vdd, name, level, rx, values, reference):
     kick = reference_kick * STARTUP_KICKED / reference_kicked
     grown = None
     try:
-        with sweep_records(STARTUP_STOP):
-            for _ in range(2):
-                final, kicked, _ = fit.model_record(folder, f"startup_{label}", vdd, level, rx, kick, values)
-                if kicked < STARTUP_FROM:
-                    break
-                kick *= STARTUP_KICKED / kicked
+        for _ in range(2):
+            final, kicked, _ = fit.model_record(folder, f"startup_{label}", vdd, level, rx, kick, values,
+                                                stop=STARTUP_STOP, squarer=False)
+            if kicked < STARTUP_FROM:
+                break
+            kick *= STARTUP_KICKED / kicked
         if final < max(LEAST_AMPLITUDE, 10 * STARTUP_FROM):
             raise SweepError(f"the envelope ends at {final * 1e3:.3g} mV")
         grown = (final, kick * final / kicked)
@@ -149,8 +119,7 @@ def model_point(folder, vdd, name, level, rx, values, reference):
     # Kicked start near the final amplitude, as in the fit
     kick = grown[1] if grown else reference_kick
     try:
-        with sweep_records():
-            amplitude, _, _ = fit.model_record(folder, f"amp_{label}", vdd, level, rx, kick, values)
+        amplitude, _, _ = fit.model_record(folder, f"amp_{label}", vdd, level, rx, kick, values, squarer=False)
         if amplitude < LEAST_AMPLITUDE:
             raise SweepError(f"the envelope ends at {amplitude * 1e3:.3g} mV")
         frequency = settled_frequency(folder / f"amp_{label}.txt")
@@ -166,13 +135,14 @@ def written(value, scale, digits):
 
 # MAIN
 
-def main():
+def main(frequency_only=False):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ["SIGNOFF_CORNER"]
     check = float(os.environ.get("SIGNOFF_TRANSISTOR_RX", "0")) > 0 and corner == CHECK_CORNER
+    check = check and not frequency_only
 
-    kept = run_fit(folder)
+    kept = run_fit(folder, vdd)
     values = kept["values"]
     levels = {name: (vdd if setting["high"] else 0.0) for name, setting in fit.RANGES.items()}
     figures = {}
@@ -180,7 +150,7 @@ def main():
     # RX SWEEP
     rows = []
     kicks = {}
-    for name, setting in fit.RANGES.items():
+    for name, setting in ({} if frequency_only else fit.RANGES).items():
         kick, _, kicked, _ = kept["model"][f"model_{name}"]
         sustained = []
         for rx in RX_POINTS:
@@ -197,10 +167,11 @@ def main():
                     figures[f"startup_us_{name}"] = time * 1e6
         if sustained:
             figures[f"rx_max_kohm_{name}"] = max(sustained)
-    with open(folder / "sweep.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
-        writer.writerows(rows)
+    if not frequency_only:
+        with open(folder / "sweep.csv", "w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(COLUMNS)
+            writer.writerows(rows)
 
     # FIT RECORDS AT THE SPECIFIED RESONATOR
     for name in fit.RANGES:
@@ -252,12 +223,12 @@ def main():
 
 def pushing(build):
     table = {}
-    for log in sorted((Path(build) / "spec" / "model_sweep").glob("*_vdd_*/command.log")):
+    for log in sorted((Path(build) / "spec" / "model_supply").glob("*_vdd_*/command.log")):
         corner, _, supply = log.parent.name.rpartition("_vdd_")
         for figure, value in re.findall(r"^(freq_mhz_\w+) = (\S+)$", log.read_text(), re.MULTILINE):
             table.setdefault((corner, figure[9:]), {})[float(supply)] = float(value)
     if not table:
-        raise SweepError(f"{build}: no model_sweep frequencies at any supply")
+        raise SweepError(f"{build}: no model_supply frequencies at any supply")
     lone = []
     for (corner, figure), supplies in sorted(table.items()):
         if len(supplies) < 2:
@@ -274,12 +245,14 @@ def pushing(build):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="Model sweeps over Rx and supply.")
     parser.add_argument("--pushing", metavar="BUILD", help="summarise a supply sweep's frequencies")
+    parser.add_argument("--frequency-only", action="store_true",
+                        help="the fit's records and their frequencies, without the Rx sweep")
     args = parser.parse_args()
     try:
         if args.pushing:
             pushing(args.pushing)
         else:
-            main()
+            main(args.frequency_only)
     except (SweepError, fit.FitError, MeasureError, OSError, ValueError, KeyError) as error:
         print(f"model/sweep.py: {error}", file=sys.stderr)
         sys.exit(1)

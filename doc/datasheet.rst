@@ -1,0 +1,113 @@
+sculpin sustaining amplifier
+============================
+
+sculpin keeps a 603 MHz CMOS SAW resonator oscillating and squares the swing at its first gate into
+a clock. It is a hard macro on IHP SG13G2, built from sg13_lv MOS only, for the on-chip reference
+of a radio. The amplifier is a three-stage moderate-inversion Pierce, biased by a cascoded mirror
+from a 50 uA reference, and a self-biased inverter chain makes CLK. One pin selects a full range,
+which sustains a resonator of 8.95 kOhm motional resistance, or an economy range for resonators of
+up to 3 kOhm at lower current. The macro has no trim, so every figure below is untrimmed.
+
+Pins
+----
+
+======  =============  ===================  ==================================================
+pin     direction      level                use
+======  =============  ===================  ==================================================
+VDD     supply         1.08 to 1.32 V       every block
+VSS     supply         0 V                  every block, substrate ties
+XI      analog         about 0.55 V         resonator port 1, amplifier input, squarer input
+XO      analog         about 0.53 V         resonator port 2, amplifier output
+IREF    current in     50 uA into the pin   reference, sunk to VSS by an NMOS diode
+RANGE   digital in     CMOS                 high selects the full range, low the economy range
+CLK     digital out    CMOS                 clock, 20 fF load
+======  =============  ===================  ==================================================
+
+Operating conditions
+--------------------
+
+=====================================  =====================  =====================================
+quantity                               value                  note
+=====================================  =====================  =====================================
+supply                                 1.08 to 1.32 V
+temperature                            -20 to 85 C
+reference current                      50 uA                  from a source of 10 MOhm or more
+resonator series resonance             603.06 MHz             Lx 350 uH, Cx 199 aF
+resonator feedthrough Cf               24.9 fF
+resonator port capacitance             0.206 pF each port     pads and wiring included
+motional resistance, full range        8.95 kOhm or less
+motional resistance, economy range     3 kOhm or less
+CLK load                               20 fF
+=====================================  =====================  =====================================
+
+Use
+---
+
+- Connect the resonator between XI and XO with nothing else on either pin. A resistor or a
+  large capacitor at XO moves the loop out of its window, and every path from XO back to XI
+  outside the resonator must be avoided.
+- Feed IREF from the chip's 50 uA reference. The stage currents are copies of it plus a share
+  made inside the macro that rises with temperature, so a reference that itself rises with
+  temperature raises the stage currents more than designed.
+- Tie RANGE high for a resonator near 8.95 kOhm and low for one of 3 kOhm or less. RANGE may
+  change while the macro runs. In the recorded `make range-switch` runs at tt and ss_hot the
+  amplitude settled again within 0.34 to 0.86 us (design review notes). The economy range with an
+  8.95 kOhm resonator is not supported.
+- CLK stays low until XI swings by some 20 mV, and it did not toggle while XI was below 1 mV in
+  any start-up record of the sign-off run. Count on it only after the start-up time below.
+
+Electrical characteristics
+--------------------------
+
+Least and greatest are taken over the four sign-off corners: tt (1.2 V, 27 C), ss_cold (1.08 V,
+-20 C, slow passives), ss_hot (1.08 V, 85 C, slow passives) and ff_cold (1.32 V, -20 C, fast
+passives). Every figure comes from the sign-off run named in the table's first line, with the
+amplifier and the mirror extracted from their layouts and the squarer as a schematic. A corner
+without a figure is named in the last column; the text after the table says why.
+
+.. include:: datasheet_table.rst
+
+Main curves
+-----------
+
+The curves are drawn by `make datasheet RUN="..."` from the same sign-off run, except the
+amplitude against Rx, which comes from the model sweep (`make model-rx`, then `make amplitude-rx`).
+
+Loop gain through resonance (Tian probe at XI, loop_full and loop_econ). The mode grows where the
+phase falls through 0 degrees with the magnitude above 0 dB, and the rising crossing must stay
+below 0 dB:
+
+.. image:: loop_gain.png
+
+XI envelope from the 100 ns supply ramp (start_full and start_econ):
+
+.. image:: xi_envelopes.png
+
+XI and CLK in steady oscillation, full range at tt:
+
+.. image:: clk_steady.png
+
+Steady XI amplitude of the model against the motional resistance, both ranges at the four corners.
+The model is fitted at 8.95 kOhm (full) and 3 kOhm (economy), so the other points are the model's
+answer. At tt the transistors agreed within 0.3 % at 12 kOhm (full) and 5.4 % at 6 kOhm
+(economy), as the model note records:
+
+.. image:: amplitude_rx.png
+
+Layouts of the amplifier (left) and the mirror (right), as drawn by `make layout`:
+
+.. image:: layout_amp.png
+   :width: 48%
+.. image:: layout_bias.png
+   :width: 48%
+
+Limits not met
+--------------
+
+The full range is the open problem of this build. Its gap between the two zero-phase crossings is
+8.1 to 8.8 dB, and it must sit low in that window to grow fast enough, so the falling crossing
+reads under the specified 6 dB at ss_hot and ff_cold. At ss_cold and ss_hot it has not settled
+within the 4.5 us start-up record, so start-up time, frequency and duty cycle have no figure
+there. At ss_cold its amplitude also rings for microseconds after any disturbance. Frequency
+pushing is over its stretch limit of 300 ppm. The pending list of the project gives each of these
+with its best figure and the attempts made.

@@ -97,10 +97,11 @@ loop_gain_mismatch and the dropped Via2 in the amplifier fails lvs. The whole CI
 of wall time on 8 cores, over the 15 minute budget, because every finger of the extracted core is
 a device in ngspice and a 4.5 us record takes 8 to 12 minutes.
 
-Rows that are missed or not built are listed with their reasons in `signoff/pending`, which CI
-prints. The design notes are in `doc/`: the loop analysis (`doc/loop.rst`), the review table with
-the recorded sweeps (`doc/design_review.rst`), the behavioural model and its fit (`doc/model.rst`) and the failures
-met on the way (`doc/failures.rst`).
+Rows that are missed are listed with their reasons in `signoff/pending`, which CI prints. The
+datasheet is `doc/datasheet.rst`. The design notes are in `doc/`: the loop analysis
+(`doc/loop.rst`), the behavioural model, its fit and its sweeps (`doc/model.rst`), the review table
+with the recorded sweeps (`doc/design_review.rst`) and the failures met on the way
+(`doc/failures.rst`).
 
 ## Running it
 
@@ -108,8 +109,8 @@ The project needs the `signoff` command, which is its sign-off: it runs the test
 at every corner, checks the drawn blocks (DRC, LVS, extraction) and holds each figure to the
 specification. Only a run that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failure is on the pending list. It also needs ngspice 45, KLayout with the IHP SG13G2 PDK under
-`PDK_ROOT`, Magic and netgen, GNU make and Python 3 with numpy, scipy and pytest (matplotlib for
-`make plots` only).
+`PDK_ROOT`, Magic and netgen, OpenVAF for the Verilog-A model, GNU make and Python 3 with numpy,
+scipy and pytest (matplotlib for the plot targets only).
 
 Layout of the amplifier and the mirror into `build/gds/` (no GDS is committed), then their
 extracted netlists into `build/pex/`, with the MOS fingers that are alike folded into one device
@@ -128,7 +129,9 @@ Tests (pytest on the measurement package, then `signoff run` on every configurat
 
 `.ci/run` installs what CI needs, runs `make test`, prints the pending list and the wall time.
 The recorded sweeps are make targets outside CI: `loop-corners`, `mismatch-300`, `duty-mismatch`,
-`crossings`, `range-switch`, `econ-rx9k` and `blocks`. Their results are in the review table.
+`crossings`, `range-switch`, `econ-rx9k` and `blocks`, whose results are in the review table, and
+`model-rx` and `model-supply` on the model, whose results are in the model note. `make datasheet
+RUN="..."` writes the datasheet's table and curves from a sign-off build.
 
 ## Layout
 
@@ -142,7 +145,7 @@ The recorded sweeps are make targets outside CI: `loop-corners`, `mismatch-300`,
 | tests/ | pytest cases, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the macro's configuration, one for each drawn block, the locked limits copies, the pending list |
 | corners/ | the crossing corners, outside sign-off |
-| doc/ | loop analysis and its scripts, model note, design review, failure notes, layout PNGs |
+| doc/ | datasheet and its scripts and plots, loop analysis, model note, design review, failure notes |
 
 | configuration | kind | what it holds |
 |---|---|---|
@@ -150,10 +153,11 @@ The recorded sweeps are make targets outside CI: `loop-corners`, `mismatch-300`,
 | signoff/sculpin_amp.toml | analog | the drawn amplifier alone: DRC, LVS, loop_gain_full |
 | signoff/sculpin_bias.toml | analog | the drawn mirror alone: DRC, LVS, loop_gain_econ |
 
-Sign-off also plants three faults, each a patch applied to a copy of the project: the stage 1
+Sign-off also plants four faults, each a patch applied to a copy of the project: the stage 1
 economy diode ten times too wide (too little loop gain), the stage 2 diode with a slipped decimal
 point (too much gain: the rising crossing goes above 0 dB), both of which must fail
-loop_gain_mismatch, and a Via2 left out under the amplifier's capacitor bottom plates, which must
-fail lvs.
+loop_gain_mismatch, the stage 3 load drawn 268 um wide for 168 um, which clips XO at 1.08 V where
+the model's fit cannot see it and must fail model_amplitude, and a Via2 left out under the
+amplifier's capacitor bottom plates, which must fail lvs.
 
 The macro has no logic, so there is no logic testbench, reset test or digital flow.
