@@ -61,8 +61,8 @@ Electrical characteristics
 
 Least and greatest are taken over the four sign-off corners: tt (1.2 V, 27 C), ss_cold (1.08 V,
 -20 C, slow passives), ss_hot (1.08 V, 85 C, slow passives) and ff_cold (1.32 V, -20 C, fast
-passives). Every figure comes from the sign-off run named in the table's first line, with the
-amplifier and the mirror extracted from their layouts and the squarer as a schematic. A corner
+passives). Every figure comes from the sign-off run named above the table, with the amplifier and
+the mirror extracted from their layouts and the squarer as a schematic. A corner
 without a figure is named in the last column; the text after the table says why.
 
 .. include:: datasheet_table.rst

@@ -69,12 +69,16 @@ another run is named.
    * - R6
      - The sign-off run does not fit in CI.
      - blocker
-     - Pushing runs at tt only, as one record with a supply step in place of two start-ups.
-       Mismatch and the two planted faults aim at the AC loop testbench. The transient benches run
-       4.5 us records with trapezoidal integration and a 25 ps step: a start-up record at tt took
-       4.0 minutes and the pushing record 4.2 minutes, two runs at a time (signoff sim,
-       2026-12-25). The CI run of commit 72edb93 took 656 s of wall time on 8 cores, every
-       transient run between 3.7 and 5.7 minutes (run.log times of that run).
+     - Pushing runs at tt only. Mismatch and the two loop faults aim at the AC loop testbench.
+       Once the core was drawn, Magic's netlists made every finger a PSP device and the CI run of
+       commit bb53c4f took 1545 s. Three changes since: `make pex` folds alike fingers into one
+       device with m (194 MOS devices down to 63, a start_full record 2.2 times faster), pushing
+       and phase noise start from the operating point with a kicked resonator (2 us instead of
+       4.5 us), and the model testbench compares short kicked records. The model testbench
+       (about 12.5 CPU minutes a corner) and its planted fault, which reruns it at the four
+       corners after the other rows, keep the run over the 15 minute budget. The CI run of commit
+       ca6645f took 2767 s, 1376 s of it the model fault, which sign-off ran on two cores. The
+       budget stays on the pending list.
      - The wall time printed by .ci/run, recorded in the README.
    * - R7
      - Stage currents did not buy the planned poles once every node was counted with the next
@@ -256,6 +260,16 @@ sweeps were run again on the final netlists (netlists of commit ab8874b).
   for 4 us nor with 1 mV on XI, at every corner. squarer_rail: rail-loop margin 13.6, 21.4, 14.3
   and 15.0 dB (tt, ss_cold, ss_hot, ff_cold). squarer_block: duty cycle 49.1 to 50.2% at 20 mV and
   48.6 to 49.5% at 300 mV on XI, XI load 8.8 to 11.8 fF, squarer current 0.07 to 0.33 mA.
+- `make model-rx CORES=3` (commit 4a81277), the model fitted at each corner on the extracted core
+  and run alone over Rx from 1 to 12 kOhm: both ranges hold every resonator from 2 to 12 kOhm at
+  the four corners and start at 1 kOhm too, but the full range at tt does not start at 12 kOhm
+  from a small kick, and its 1 kOhm amplitude has no figure within the 2 us record. At tt the
+  transistors agree with the model within 0.3 % at 12 kOhm (full) and 5.4 % at 6 kOhm (economy);
+  the 2 kOhm and 1 kOhm transistor records did not settle. Tables in the model note.
+- `make model-supply CORES=4` (working copy between commits d153972 and ca6645f, 2 us transistor
+  records), frequency against supply with a fit at each supply: the full range's transistors push
+  by 487 to 922 ppm from 1.08 to 1.32 V and economy by 232 to 647 ppm at the four corners, and the
+  model gives 63 to 77 % of each with the same sign. Tables in the model note.
 
 
 Budget lines not kept

@@ -88,28 +88,30 @@ burst that overshot, the ringing with the squarer still left the last two window
 Results
 -------
 
-The figures below are from `signoff sim signoff/sculpin.toml model --samples 0 -j 2` on the
-extracted amplifier and mirror of this build, at tt alone and then at ss_cold, ss_hot and ff_cold in one run.
-Amplitudes are the zero-to-peak XI envelope in mV.
+The figures below are from the sign-off run of the CI run on a clean clone of commit ca6645f, on
+the extracted amplifier and mirror with the squarer as a schematic. Amplitudes are the
+zero-to-peak XI envelope in mV, and the CPU time is that of the whole testbench at one corner.
 
 ==========  ==========  ================  ==========  ================  =========  =========
 corner      full model  full transistors  econ model  econ transistors  error_pct  CPU (min)
 ==========  ==========  ================  ==========  ================  =========  =========
-tt          39.18       39.50             38.70       39.55             2.15       10.1
-ss_hot      43.55       38.87             43.29       43.65             12.05      10.3
-ff_cold     34.96       34.95             33.59       33.73             0.41       9.4
-ss_cold     34.6        no figure         not run     not run           none       n/a
+tt          37.91       38.01             37.83       38.53             1.82       12.5
+ss_cold     33.52       30.74             29.54       28.80             9.07       12.1
+ss_hot      41.68       37.37             41.61       42.29             11.54      12.2
+ff_cold     33.32       33.36             32.87       33.15             0.86       12.8
 ==========  ==========  ================  ==========  ================  =========  =========
 
-At tt both records reach about 44.6 mV at the end of the burst and settle within 0.4 us, the model
-and the transistors alike. The transistor XI sits 5.4 mV below its bias while it oscillates, and
-its positive peak is 3 mV higher than its negative one, where the model stays centred. The model
-runs 300 ppm low in frequency in the full range (602.27 against 602.45 MHz).
+At tt, ff_cold and in economy the model stays within 2.6 % of the transistors. In the full range at
+ss_cold and ss_hot it reads 9 and 12 % high. Both are corners at 1.08 V, where XO swings closest
+to the supply and the stage 3 load leaves saturation on its high peaks, which the fit never sees
+because it holds XO at AC ground. The planted fault of the model (the stage 3 load drawn 268 um
+wide for 168 um) makes that clipping worse: in single runs of the testbench on a patched copy the
+full range read 49.9 mV on the model against 26.7 mV on the transistors at ss_hot, and 42.2
+against 35.1 mV at ss_cold.
 
-At ss_hot the full-range transistor envelope wanders by about 1 mV with a period near 0.3 us, and
-the model sits 12 % high. At ss_cold the full-range transistor envelope does not settle. After the
-burst it swings between about 18 and 36 mV with a period near 0.6 us, which is the slow, lightly
-damped recovery also seen in start_full at ss_cold, so the testbench stops with no figure there.
+At tt the transistor XI sits about 5 mV below its bias while it oscillates, and its positive peak
+is about 3 mV higher than its negative one, where the model stays centred. The model runs about
+300 ppm low in frequency in the full range (the sweeps below give the figures).
 
 Sweeps of the model
 -------------------
@@ -219,22 +221,41 @@ low-Rx points need longer records, for the same reason as the model sweep at 1 k
 Frequency against supply
 ------------------------
 
-`make model-supply` runs the same testbench with `--at vdd=1.08,1.2,1.32`, so that every supply
-has its own fit, and prints the change between the lowest and the highest supply. So far it has
-only run at tt, at the two end supplies, as `make -o pex model-supply CORNERS=tt
-SUPPLIES=1.08,1.32 CORES=1` (25 min, model fitted on the extracted amplifier and mirror of commit
-4a81277). Frequencies in MHz at the specified Rx, both with the squarer:
+`make model-supply` runs the testbench `model_supply` (`python3 model/sweep.py
+--frequency-only`) with `--at vdd=1.08,1.2,1.32`, so that every supply has its own fit, and
+prints the change between the lowest and the highest supply. It ran at the four corners as `make
+model-supply CORES=4` on a working copy between commits d153972 and ca6645f, whose transistor
+records ran for 2 us instead of 3 us (47 min on four cores). Frequencies in MHz at the specified
+Rx, model and extracted amplifier and mirror, both with the squarer:
 
-=====  =======  ========  ========  =============
-range  netlist  1.08 V    1.32 V    pushing (ppm)
-=====  =======  ========  ========  =============
-full   model    602.4183  602.2013  -360
-full   extract  602.6411  602.3474  -487
-econ   model    602.0739  601.9753  -164
-econ   extract  602.1350  601.9918  -238
-=====  =======  ========  ========  =============
+=======  =====  ===========  ========  ========  ========  =============
+corner   range  netlist      1.08 V    1.2 V     1.32 V    pushing (ppm)
+=======  =====  ===========  ========  ========  ========  =============
+tt       full   model        602.4183  602.2924  602.2014  -360
+tt       full   transistors  602.6411  602.4705  602.3474  -487
+tt       econ   model        602.0738  602.0238  601.9752  -164
+tt       econ   transistors  602.1349  602.0590  601.9917  -238
+ss_cold  full   model        601.8294  601.6434  601.4752  -589
+ss_cold  full   transistors  602.0837  601.7725  601.5286  -922
+ss_cold  econ   model        601.7298  601.6026  601.4676  -436
+ss_cold  econ   transistors  601.8619  601.6573  601.4726  -647
+ss_hot   full   model        602.2293  602.0952  602.0074  -368
+ss_hot   full   transistors  602.5443  602.3101  602.1932  -583
+ss_hot   econ   model        601.9638  601.9033  601.8594  -173
+ss_hot   econ   transistors  602.0567  601.9806  601.9172  -232
+ff_cold  full   model        602.6517  602.5253  602.4048  -410
+ff_cold  full   transistors  602.8053  602.6470  602.4848  -532
+ff_cold  econ   model        602.1736  602.1264  602.0726  -168
+ff_cold  econ   transistors  602.1949  602.1256  602.0510  -239
+=======  =====  ===========  ========  ========  ========  =============
 
-The model follows the sign of the pushing and about three quarters of its size in both ranges.
-Its offset from the transistors is -370 ppm at 1.08 V and -243 ppm at 1.32 V in the full range.
-These records start from a kick with the fixed 602.5 MHz burst, so the transistor figure is not
-the one of the pushing testbench (377 ppm, a supply step with CLK measured).
+The frequency falls as the supply rises at every corner, in both ranges. The model follows the
+sign everywhere and gives 63 to 77 % of the size of the transistor pushing (ss_hot full 63 %,
+ff_cold full 77 %). Its frequency lies between 523 ppm below and 36 ppm above the transistors'.
+The offset is largest in the full range at 1.08 V (-523 ppm at ss_hot, -422 ppm at ss_cold,
+-370 ppm at tt), since the model holds the phase of the amplifier at its small-signal value while
+the transistors' phase moves with the swing. The full range pushes by 487 to 922 ppm between
+1.08 and 1.32 V on the transistors, over the 300 ppm of the stretch row at every corner. These
+records start from a kick with the fixed 602.5 MHz burst and read XI, so the transistor figure at
+tt is close to but not the one of the pushing testbench (488.6 ppm, a supply step with CLK
+measured).

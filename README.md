@@ -39,14 +39,15 @@ drawn from the kit's PCells by two short KLayout scripts and simulated extracted
 ## Results
 
 Every figure below is from the sign-off run (`make test` in `.ci/run`) of the CI run on a clean
-clone of commit ab8874b on 2026-12-25, with the amplifier and the mirror extracted from their drawn
-layouts (capacitance only) and the squarer as a schematic. The corners are tt (1.2 V, 27 C),
-ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). A dash means that the
-testbench printed no figure, and the reason is on the pending list.
+clone of commit ca6645f on 2026-12-25, with the amplifier and the mirror extracted from their drawn
+layouts (capacitance only, alike fingers folded) and the squarer as a schematic, unless another run
+is named. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and
+ff_cold (1.32 V, -20 C). A dash means that the testbench printed no figure, and the reason is on
+the pending list. The datasheet (`doc/datasheet.rst`) gives the same run as a table with its curves.
 
 Loop gain at the falling and rising zero-phase crossings (loop_full, loop_econ), schematic beside
-extracted. The schematic column is a `signoff sim --schematic` run of the same commit, whose
-netlists carry no wire loads since the blocks were drawn:
+extracted. The schematic rows are a `signoff sim --schematic` run of commit ab8874b, whose
+netlists carry no wire loads since the blocks were drawn, and whose schematics are unchanged since:
 
 | range, crossing | netlist | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
@@ -70,32 +71,42 @@ The other figures, extracted core:
 |---|---|---|---|---|---|---|
 | start-up, full range | start_full | 2.73 us | - | - | 2.29 us | at most 3 us |
 | start-up, economy | start_econ | 1.12 us | 2.35 us | 1.90 us | 1.00 us | at most 3 us |
-| turn to growth, full range | start_full | 0.43 us | 1.82 us | 1.05 us | 0.24 us | recorded |
-| turn to growth, economy | start_econ | 0.18 us | 0.89 us | 0.29 us | 0.21 us | recorded |
+| turn to growth, full range | start_full | 0.45 us | 1.82 us | 1.08 us | 0.24 us | recorded |
+| turn to growth, economy | start_econ | 0.18 us | 0.87 us | 0.28 us | 0.21 us | recorded |
 | frequency, full range | start_full | 602.48 MHz | - | - | 602.49 MHz | 600 to 606 MHz |
-| frequency, economy | start_econ | 602.06 MHz | 601.87 MHz | 602.06 MHz | 602.06 MHz | 600 to 606 MHz |
+| frequency, economy | start_econ | 602.06 MHz | 601.87 MHz | 602.06 MHz | 602.05 MHz | 600 to 606 MHz |
 | XI amplitude (peak), full range | start_full | 38.0 mV | - | - | 33.4 mV | at least 20 mV to count |
 | XI amplitude (peak), economy | start_econ | 38.6 mV | 28.8 mV | 42.4 mV | 33.3 mV | at least 20 mV to count |
 | CLK duty cycle, full range | start_full | 49.46% | - | - | 49.34% | 45 to 55% |
-| CLK duty cycle, economy | start_econ | 49.54% | 50.34% | 49.29% | 49.67% | 45 to 55% |
+| CLK duty cycle, economy | start_econ | 49.54% | 50.34% | 49.29% | 49.68% | 45 to 55% |
 | CLK edges while XI is below 1 mV, full | start_full | 0 | 0 | 0 | 0 | 0 (own row) |
 | CLK edges while XI is below 1 mV, economy | start_econ | 0 | 0 | 0 | 0 | 0 (own row) |
 | supply current, full range | start_full | 2.48 mA |  |  |  | at most 3.2 mA at tt |
 | supply current, economy | start_econ | 1.86 mA |  |  |  | at most 2.0 mA at tt |
 | spurious-mode margin, full / economy | stability | 7.80 / 7.21 dB | 6.73 / 6.41 dB | 6.16 / 7.01 dB | 9.04 / 8.02 dB | at least 6 dB |
-| pushing, 1.08 to 1.32 V (stretch) | pushing | - |  |  |  | at most 300 ppm |
-| phase noise at 1 MHz, Leeson estimate (stretch) | noise | -132.9 dBc/Hz | - | - | -132.0 dBc/Hz | at most -110 dBc/Hz |
+| model against transistors, worse range | model | 1.82% | 9.07% | 11.54% | 0.86% | at most 15% |
+| pushing, 1.08 to 1.32 V (stretch) | pushing | 488.5 ppm |  |  |  | at most 300 ppm |
+| loaded Q, full range | noise | 82.8 | 75.0 | 82.7 | 82.9 | recorded |
+| phase noise at 1 MHz, Leeson with the loaded Q (stretch) | noise | -128.5 dBc/Hz | -125.7 dBc/Hz | -128.2 dBc/Hz | -127.6 dBc/Hz | at most -110 dBc/Hz |
 
-The full range is now held within about 1 dB over the corners, but its gap between the crossings is
+The phase-noise figures are Leeson estimates from .noise with the loaded Q read from the phase
+slope of the loop gain at its falling crossing. With the resonator's own Q of 148 they would read
+4.4 to 5.2 dB lower (pn_resonator_q_dbc, printed beside them). Pushing and phase noise start from
+the operating point with a kicked resonator, since start_full shows the start-up. The model rows
+come from the model testbench, which fits the Verilog-A model from block runs of the extracted
+amplifier and mirror at each corner and compares short kicked records of both.
+
+The full range is held within about 1 dB over the corners, but its gap between the crossings is
 8.1 to 8.8 dB and it must sit low in the window to grow fast enough, so it reads under 6 dB at
-ss_hot and ff_cold. At ss_cold and ss_hot it has not settled within the 4.5 us record, and the
-pushing record at tt has no figure because at 1.08 V the full range has not settled before the
-supply step at 3.5 us. This stays
-the open problem of the design (the loop analysis note and the failure notes). Both drawn blocks
-pass DRC with zero errors and LVS. The planted faults are caught: the two circuit slips fail
-loop_gain_mismatch and the dropped Via2 in the amplifier fails lvs. The whole CI run took 1207 s
-of wall time on 8 cores, over the 15 minute budget, because every finger of the extracted core is
-a device in ngspice and a 4.5 us record takes 8 to 12 minutes.
+ss_hot and ff_cold. At ss_cold and ss_hot it has not settled within the 4.5 us start-up record, and
+at ss_cold its amplitude rings with a period near 0.65 us after any disturbance. This stays the
+open problem of the design (the loop analysis note and the failure notes). Both drawn blocks pass
+DRC with zero errors and LVS. The planted faults are caught: the two circuit slips in the
+preamplifier fail loop_gain_mismatch, the stage 3 load slip fails model_amplitude and the dropped
+Via2 in the amplifier fails lvs. The whole CI run took 2767 s of wall time on 8 cores, with a model
+sweep sharing the machine for its first 24 minutes. That is over the 15 minute budget (pending
+list): the model testbench costs about 12 CPU minutes a corner, and its planted fault reruns it at
+the four corners on two cores after the other rows (1376 s).
 
 Rows that are missed are listed with their reasons in `signoff/pending`, which CI prints. The
 datasheet is `doc/datasheet.rst`. The design notes are in `doc/`: the loop analysis
