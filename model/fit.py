@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sculpin.measure import MeasureError, check_samples, dominant_period, envelope, resample  # noqa: E402
@@ -43,6 +43,7 @@ SWEEP_SPAN = 0.5  # V either side of the G3 bias
 # squarer damps the amplitude ringing of the full range at ss_cold, which an unloaded amplifier
 # keeps up for microseconds.
 SQUARER = "xsq xi clk sq_rail vdd 0 sculpin_squarer\nCCLK clk 0 20f"
+
 # At ss_cold the full range rings in amplitude with a period near 0.65 us after the burst, decaying
 # by about a third in each period, so the transistor records run longer than the model's and each
 # window spans about one period of the ringing. The last two windows are compared.
