@@ -31,10 +31,10 @@ quantity                               value                  note
 =====================================  =====================  =====================================
 supply                                 1.08 to 1.32 V
 temperature                            -20 to 85 C
-reference current                      50 uA                  from a source of 10 MOhm or more
+reference current                      50 uA                  10 MOhm source resistance in the testbenches
 resonator series resonance             603.06 MHz             Lx 350 uH, Cx 199 aF
 resonator feedthrough Cf               24.9 fF
-resonator port capacitance             0.206 pF each port     pads and wiring included
+resonator port capacitance             0.206 pF each port
 motional resistance, full range        8.95 kOhm or less
 motional resistance, economy range     3 kOhm or less
 CLK load                               20 fF
@@ -62,8 +62,8 @@ Electrical characteristics
 Least and greatest are taken over the four sign-off corners: tt (1.2 V, 27 C), ss_cold (1.08 V,
 -20 C, slow passives), ss_hot (1.08 V, 85 C, slow passives) and ff_cold (1.32 V, -20 C, fast
 passives). Every figure comes from the sign-off run named above the table, with the amplifier and
-the mirror extracted from their layouts and the squarer as a schematic. A corner
-without a figure is named in the last column; the text after the table says why.
+the mirror extracted from their layouts and the squarer as a schematic. A corner without a figure
+is named in the last column, and the section on limits not met says why.
 
 .. include:: datasheet_table.rst
 

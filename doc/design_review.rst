@@ -77,8 +77,9 @@ another run is named.
        4.5 us), and the model testbench compares short kicked records. The model testbench
        (about 12.5 CPU minutes a corner) and its planted fault, which reruns it at the four
        corners after the other rows, keep the run over the 15 minute budget. The CI run of commit
-       ca6645f took 2767 s, 1376 s of it the model fault, which sign-off ran on two cores. The
-       budget stays on the pending list.
+       9f13664 took 2466 s, 970 s for the rows (start-up transients 3.5 to 5.1 minutes each, the
+       model testbench 10.8 to 11.7) and 1420 s for the planted faults, almost all of it the
+       model fault, which sign-off ran on two cores. The budget stays on the pending list.
      - The wall time printed by .ci/run, recorded in the README.
    * - R7
      - Stage currents did not buy the planned poles once every node was counted with the next

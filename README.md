@@ -103,10 +103,11 @@ at ss_cold its amplitude rings with a period near 0.65 us after any disturbance.
 open problem of the design (the loop analysis note and the failure notes). Both drawn blocks pass
 DRC with zero errors and LVS. The planted faults are caught: the two circuit slips in the
 preamplifier fail loop_gain_mismatch, the stage 3 load slip fails model_amplitude and the dropped
-Via2 in the amplifier fails lvs. The whole CI run took 2767 s of wall time on 8 cores, with a model
-sweep sharing the machine for its first 24 minutes. That is over the 15 minute budget (pending
-list): the model testbench costs about 12 CPU minutes a corner, and its planted fault reruns it at
-the four corners on two cores after the other rows (1376 s).
+Via2 in the amplifier fails lvs. The CI run of commit 9f13664, whose only change to what the
+rows run is an unused import dropped from the model fit, gave the same figures and took 2466 s of
+wall time on 8 cores with the machine to itself: 970 s for the rows and 1420 s for the planted faults. That is over the 15
+minute budget (pending list), because the model testbench costs about 11 CPU minutes a corner and
+its planted fault reruns it at the four corners on two cores after the other rows.
 
 Rows that are missed are listed with their reasons in `signoff/pending`, which CI prints. The
 datasheet is `doc/datasheet.rst`. The design notes are in `doc/`: the loop analysis
