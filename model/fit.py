@@ -39,24 +39,41 @@ DRIVE_CYCLES = 12  # read at the end of each step
 SWEEP_SPAN = 0.5  # V either side of the G3 bias
 
 # TRANSIENTS
-# Both records load XI with the squarer's transistors and CLK with 20 fF, as in the macro. The
-# squarer damps the amplitude ringing of the full range at ss_cold, which an unloaded amplifier
-# keeps up for microseconds.
+# Both compared records load XI with the squarer's transistors and CLK with 20 fF, as in the macro.
+# The squarer damps the amplitude ringing of the full range at ss_cold, which an unloaded amplifier
+# keeps up for microseconds. A linear load of the squarer's input admittance does not do the same:
+# at ss_cold the full range then rang with a 0.4 us period and read 31.1 mV against 30.7 mV (single
+# scratch runs of 3 us), so only the calibration records, whose model has no slow bias, take it.
 SQUARER = "xsq xi clk sq_rail vdd 0 sculpin_squarer\nCCLK clk 0 20f"
 
-# At ss_cold the full range rings in amplitude with a period near 0.65 us after the burst, decaying
-# by about a third in each period, so the transistor records run longer than the model's and each
-# window spans about one period of the ringing. The last two windows are compared.
-STOP = 2.0e-6
-TRANSISTOR_STOP = 3.0e-6
+# TIME STEPS
+# Trapezoidal integration at a step h rings a resonance f at atan(pi f h) / (pi h) and gives the
+# circuit's response at f there (the bilinear map), so a coarse step moves the frequency and hardly
+# the amplitude. Single 3 us runs at ss_cold at 25, 50 and 100 ps: transistors, full range, 30.736,
+# 30.733 and 30.744 mV; economy 28.80, 28.77 and 28.86 mV; model, full range, 33.52, 33.46 and
+# 33.30 mV. The records and the drive staircase therefore run at 100 ps, which takes about 0.4 of
+# the CPU time of 25 ps, and their burst and drive run at the warped frequency, so that the circuit
+# sees FREQ. Records that read a frequency (the sweeps) keep 25 ps.
 STEP = 25e-12
-KICK_CYCLES = 90  # 0.149 us at 602.5 MHz
-FIRST_KICK = 0.2  # V, resized from the first model run
-# The amplitude keeps rising for about 0.1 us after the burst, and an overshoot sets off the
-# ringing, so the burst is sized to end at 0.7 of the amplitude that the first model run reaches.
-BURST_SHARE = 0.7
+AMPLITUDE_STEP = 100e-12
+
+# RECORD LENGTH
+# A record ends at the first of STOPS where it has settled: the two halves of its last WINDOW agree
+# within SETTLE and its XI envelope varies by less than SPREAD over it. At the last stop the last two
+# windows must agree within SETTLE, as the whole record once did. The full range at ss_cold rings in
+# amplitude with a period near 0.6 us after the burst (failure notes, "Amplitude that rings at
+# ss_cold"), still by about 8% peak to peak at 3 us, so it runs to the last stop, and each window
+# spans about one period of that ringing.
+STOPS = (0.9e-6, 1.5e-6, 2.0e-6, 2.5e-6, 3.0e-6)
 WINDOW = 0.6e-6  # s, amplitude window at the end
 SETTLE = 0.02
+SPREAD = 0.05
+
+KICK_CYCLES = 90  # about 0.15 us
+FIRST_KICK = 0.2  # V, resized from the calibration records
+# The amplitude keeps rising for about 0.1 us after the burst, and an overshoot sets off the
+# ringing, so the burst is sized to end at 0.7 of the amplitude that the calibration reaches.
+BURST_SHARE = 0.7
 
 
 class FitError(Exception):
@@ -64,6 +81,11 @@ class FitError(Exception):
 
 
 # SIMULATION
+
+FAILURE = re.compile(r"^.*(error|timestep too small|aborted|no simulations run).*$",
+                     re.IGNORECASE | re.MULTILINE)
+HALT = "@@halted"
+
 
 def spiceinit(folder):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
@@ -78,12 +100,58 @@ def ngspice(folder, name, text):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(result.stdout)
-    failure = re.search(r"^.*(error|timestep too small|aborted|no simulations run).*$", result.stdout,
-                        re.IGNORECASE | re.MULTILINE)
+    failure = FAILURE.search(result.stdout)
     if result.returncode != 0 or failure:
         reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
         raise FitError(f"{name}: ngspice failed ({reason}), see {log}")
     return result.stdout
+
+
+def ngspice_halting(folder, name, text, step, stops, settled):
+    """Run a transient of XI in pipe mode, halting at each stop before the last. After each halt
+    settled(stop, final) reads the record written so far and returns its figures, or None to go on;
+    at the last stop final is true and it must return or raise. Returns its figures."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, env=environment, text=True,
+                               stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    transcript = []
+
+    def send(commands):
+        process.stdin.write("\n".join(commands) + f"\nwrdata {name}.txt v(xi)\necho {HALT}\n")
+        process.stdin.flush()
+        for line in process.stdout:
+            transcript.append(line)
+            if line.strip() == HALT:
+                break
+        else:
+            raise FitError(f"{name}: ngspice ended before the record was written, see {log}")
+        failure = FAILURE.search("".join(transcript))
+        if failure:
+            raise FitError(f"{name}: ngspice failed ({failure.group(0).strip()}), see {log}")
+
+    try:
+        send([f"stop when time = {stop:.6g}" for stop in stops[:-1]]
+             + ["save v(xi)", f"tran 10p {stops[-1]:.6g} 0 {step:.6g}"])
+        for stop in stops:
+            result = settled(stop, stop == stops[-1])
+            if result is not None:
+                break
+            send(["resume"])
+        process.stdin.write("quit\n")
+        process.stdin.close()
+        process.wait(timeout=60)
+    except subprocess.TimeoutExpired:
+        raise FitError(f"{name}: ngspice did not quit, see {log}") from None
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        transcript += process.stdout.readlines()
+        log.write_text("".join(transcript))
+    return result
 
 
 def echoed(output, name):
@@ -246,9 +314,10 @@ def drive_staircase(folder, name, vdd, level):
         start = index * DRIVE_STEP
         points += [f"{start + DRIVE_RAMP:.4g}", f"{amplitude:.4g}", f"{start + DRIVE_STEP:.4g}", f"{amplitude:.4g}"]
     stop = len(DRIVE_LEVELS) * DRIVE_STEP
+    drive = warped(FREQ, AMPLITUDE_STEP)  # the circuit sees FREQ
     deck = f"""{name} large-signal transadmittance
 {transistor_preamble(vdd, level)}
-BDRIVE drive 0 v = pwl(time, {", ".join(points)}) * sin(2 * pi * {FREQ} * time)
+BDRIVE drive 0 v = pwl(time, {", ".join(points)}) * sin(2 * pi * {drive:.9g} * time)
 CDRIVE drive xi {WIDE}
 * XO is held at AC ground by a small capacitor, so its DC level can follow the stage 3 current.
 VXM xo xom 0
@@ -257,7 +326,7 @@ xamp xi xo vbp1 vbp2 vbp3 range vdd 0 sculpin_amp
 .control
 set num_threads=1
 save v(xi) i(vxm)
-tran 10p {stop} 0 {STEP}
+tran 10p {stop} 0 {AMPLITUDE_STEP}
 let sink = -i(vxm)
 set wr_singlescale
 option numdgt=12
@@ -273,8 +342,8 @@ wrdata {name}.txt v(xi) sink
     levels, admittances = [], []
     for index in range(len(DRIVE_LEVELS)):
         end = (index + 1) * DRIVE_STEP
-        last = (grid >= end - DRIVE_CYCLES / FREQ) & (grid < end)
-        phasor = np.exp(-2j * np.pi * FREQ * grid[last])
+        last = (grid >= end - DRIVE_CYCLES / drive) & (grid < end)
+        phasor = np.exp(-2j * np.pi * drive * grid[last])
         v = 2 * np.mean((xi[last] - xi[last].mean()) * phasor)
         i = 2 * np.mean((sink[last] - sink[last].mean()) * phasor)
         levels.append(abs(v))
@@ -292,61 +361,116 @@ def tanh_ratio(x):
 
 # RECORDS
 
-def steady_amplitude(path, stop=STOP):
-    """Mean XI envelope over the last window, if the window before agrees with it."""
+def warped(frequency, step):
+    """Frequency at which trapezoidal integration at this step rings a resonance at `frequency`."""
+    return np.arctan(np.pi * frequency * step) / (np.pi * step)
+
+
+def unwarped(frequency, step):
+    """The circuit's frequency whose response a record at this step shows at `frequency`."""
+    return np.tan(np.pi * frequency * step) / (np.pi * step)
+
+
+def steady_amplitude(path, stop, burst_end, final=True):
+    """Mean XI envelope over the last window, the envelope at the end of the burst and the record's
+    own frequency. Before the last stop the record counts as settled if the two halves of its last
+    window agree and the envelope is flat over it, else None; at the last stop the window before
+    must agree with the last, else FitError."""
     time, xi = columns(path, 2)
     check_samples(time, (xi,))
     if time[-1] < stop * (1 - 1e-3):
         raise FitError(f"{path.name} ends at {time[-1] * 1e6:.4f} us")
     grid, xi = resample(time, xi, step=STEP / 2)
-    final = grid >= grid[-1] - WINDOW
-    period = dominant_period(grid[final], xi[final])
+    final_span = grid >= grid[-1] - WINDOW
+    period = dominant_period(grid[final_span], xi[final_span])
     envelope_time, envelope_value = envelope(grid, xi, period)
-    final = envelope_time >= envelope_time[-1] - WINDOW
-    before = (envelope_time >= envelope_time[-1] - 2 * WINDOW) & ~final
-    earlier = np.mean(envelope_value[before])
-    later = np.mean(envelope_value[final])
-    change = (later - earlier) / later
-    if abs(change) > SETTLE:
-        raise FitError(f"{path.name}: XI envelope has not settled, the last two {WINDOW * 1e6:g} us "
-                       f"windows differ by {change * 100:+.2f}%")
-    kicked = np.mean(envelope_value[np.abs(envelope_time - KICK_CYCLES / FREQ) < 5 / FREQ])
-    return float(np.mean(envelope_value[final])), float(kicked), 1.0 / period
+    last = envelope_time >= envelope_time[-1] - WINDOW
+    later = np.mean(envelope_value[last])
+    if final:
+        before = (envelope_time >= envelope_time[-1] - 2 * WINDOW) & ~last
+        change = (later - np.mean(envelope_value[before])) / later
+        if abs(change) > SETTLE:
+            raise FitError(f"{path.name}: XI envelope has not settled, the last two {WINDOW * 1e6:g} us "
+                           f"windows differ by {change * 100:+.2f}%")
+    else:
+        values = envelope_value[last]
+        second = envelope_time[last] >= envelope_time[-1] - WINDOW / 2
+        change = (np.mean(values[second]) - np.mean(values[~second])) / later
+        if abs(change) > SETTLE or np.ptp(values) / later > SPREAD:
+            return None
+    kicked = np.mean(envelope_value[np.abs(envelope_time - burst_end) < 5 * period])
+    return float(later), float(kicked), 1.0 / period
 
 
-def record(folder, name, circuit, rx, kick, extra="", stop=STOP, squarer=True):
-    deck = f"""{name}
+def record(folder, name, circuit, rx, kick, extra="", load=SQUARER, step=STEP, stops=(STOPS[-1],)):
+    """Kicked record of XI; the steady amplitude, the amplitude at the end of the burst and the
+    frequency at which the circuit rings (its own, undone from the step's warp)."""
+    burst = warped(FREQ, step)
+    text = f"""{name}
 {extra}.include {KICK}
 {circuit}
-xres xi xo 0 saw_resonator_kick rx={rx} kick={kick} kick_freq={FREQ} kick_cycles={KICK_CYCLES}
-{SQUARER if squarer else ""}
+xres xi xo 0 saw_resonator_kick rx={rx} kick={kick} kick_freq={burst:.6g} kick_cycles={KICK_CYCLES}
+{load}
 .control
 set num_threads=1
-save v(xi)
-tran 10p {stop} 0 {STEP}
-set wr_singlescale
 option numdgt=12
-wrdata {name}.txt v(xi)
+set wr_singlescale
 .endc
 .end
 """
-    ngspice(folder, name, deck)
-    return steady_amplitude(folder / f"{name}.txt", stop)
+    path = folder / f"{name}.txt"
+
+    def settled(stop, final):
+        return steady_amplitude(path, stop, KICK_CYCLES / burst, final)
+
+    amplitude, kicked, frequency = ngspice_halting(folder, name, text, step, stops, settled)
+    return amplitude, kicked, float(unwarped(frequency, step))
 
 
-def model_record(folder, name, vdd, level, rx, kick, values, stop=STOP, squarer=True):
+def model_record(folder, name, vdd, level, rx, kick, values, **options):
     parameters = " ".join(f"{key}_{suffix}={value:.6g}" for suffix, fitted in values.items()
                           for key, value in fitted.items())
     circuit = f"""{transistor_supply(vdd, level)}
 .model amp sculpin_amp_model {parameters}
 namp xi xo range vdd 0 amp"""
     extra = f".control\npre_osdi {folder / 'sculpin_amp.osdi'}\n.endc\n"
-    return record(folder, name, circuit, rx, kick, extra, stop, squarer)
+    return record(folder, name, circuit, rx, kick, extra, **options)
 
 
-def transistor_record(folder, name, vdd, level, rx, kick, stop=TRANSISTOR_STOP):
+def transistor_record(folder, name, vdd, level, rx, kick, **options):
     circuit = transistor_preamble(vdd, level) + "xamp xi xo vbp1 vbp2 vbp3 range vdd 0 sculpin_amp"
-    return record(folder, name, circuit, rx, kick, stop=stop)
+    return record(folder, name, circuit, rx, kick, **options)
+
+
+# SQUARER LOAD OF THE CALIBRATION RECORDS
+
+def squarer_load(folder, vdd):
+    """The squarer's input admittance at FREQ as a conductance and a capacitance on XI. The squarer's
+    input is AC coupled, so the conductance sits behind a DC block."""
+    deck = f"""squarer input admittance
+.include {os.environ["SIGNOFF_HEADER"]}
+.include {os.environ["SIGNOFF_NETLIST"]}
+VSUP vdd 0 dc {vdd}
+VXI xi 0 dc {vdd / 2} ac 1
+{SQUARER}
+.control
+set num_threads=1
+op
+ac lin 1 {FREQ} {FREQ}
+let y = -i(vxi)
+let g = real(y)
+let c = imag(y)/(2*pi*{FREQ})
+echo "g = $&g"
+echo "c = $&c"
+.endc
+.end
+"""
+    output = ngspice(folder, "squarer_load", deck)
+    conductance, capacitance = echoed(output, "g"), echoed(output, "c")
+    if conductance == 0:
+        raise FitError("the squarer's input conductance is zero")
+    load = f"RSQ xi xsq {1 / conductance:.6g}\nCSQB xsq 0 {WIDE}\nCSQ xi 0 {capacitance:.6g}"
+    return conductance, capacitance, load
 
 
 def fit_range(folder, vdd, name, level):
@@ -393,13 +517,20 @@ def fit_model(folder, vdd):
     # SATURATION CURRENT
     # A tanh of the right small-signal gain oscillates where its describing function has fallen to
     # the compression that the linear loop needs, whatever isat is, and its amplitude scales with
-    # isat. The first model run finds that compression, and isat is then set so that the model
-    # reaches it at the XI amplitude where the transistor amplifier, driven at XI, reaches it too.
-    # The stage 3 sweep alone misses the clipping in stage 2 and the shift of the G3 bias.
+    # isat. A calibration record of the model finds that compression, and isat is then set so that
+    # the model reaches it at the XI amplitude where the transistor amplifier, driven at XI, reaches
+    # it too. The stage 3 sweep alone misses the clipping in stage 2 and the shift of the G3 bias.
+    # The calibration records load XI with the squarer's input admittance, which the linear loop
+    # sees as it sees the squarer's transistors; each takes about a second where a record with the
+    # squarer's transistors takes 10 to 16 s.
+    conductance, capacitance, lumped = squarer_load(folder, vdd)
+    figures["squarer_g_us"] = conductance * 1e6
+    figures["squarer_c_ff"] = capacitance * 1e15
     kicks = {}
     for name, setting in RANGES.items():
-        amplitude, kicked, frequency = model_record(folder, f"model_first_{name}", vdd, levels[name],
-                                                    setting["rx"], FIRST_KICK, values)
+        amplitude, kicked, frequency = model_record(folder, f"calibration_{name}", vdd, levels[name],
+                                                    setting["rx"], FIRST_KICK, values, load=lumped,
+                                                    step=AMPLITUDE_STEP, stops=STOPS)
         fitted = values[name]
         gain = abs(two_poles(frequency, fitted["g0"], fitted["f1"], fitted["f2"]))
         needed = tanh_ratio(gain * amplitude / fitted["isat"])[0]
@@ -431,15 +562,18 @@ def main():
     # RECORDS
     worst = 0.0
     for name, setting in RANGES.items():
-        model, _, _ = model_record(folder, f"model_{name}", vdd, levels[name], setting["rx"], kicks[name], values)
-        transistors, _, _ = transistor_record(folder, f"transistors_{name}", vdd, levels[name], setting["rx"],
-                                              kicks[name])
+        point = (vdd, levels[name], setting["rx"], kicks[name])
+        model, _, _ = model_record(folder, f"model_{name}", *point, values, step=AMPLITUDE_STEP, stops=STOPS)
+        transistors, _, _ = transistor_record(folder, f"transistors_{name}", *point, step=AMPLITUDE_STEP,
+                                              stops=STOPS)
         error = abs(model - transistors) / transistors * 100
         worst = max(worst, error)
         figures[f"amp_mv_model_{name}"] = model * 1e3
         figures[f"amp_mv_transistors_{name}"] = transistors * 1e3
         figures[f"error_pct_{name}"] = error
         figures[f"kick_mv_{name}"] = kicks[name] * 1e3
+        for kind in ("model", "transistors"):
+            figures[f"stop_us_{kind}_{name}"] = columns(folder / f"{kind}_{name}.txt", 2)[0][-1] * 1e6
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_min"] = (usage.ru_utime + usage.ru_stime) / 60

@@ -42,10 +42,10 @@ def run_fit(folder, vdd):
     kept = {"values": values, "model": {}, "transistors": {}}
     for name, setting in fit.RANGES.items():
         point = (vdd, levels[name], setting["rx"], kicks[name])
-        result = fit.model_record(folder, f"model_{name}", *point, values)
+        result = fit.model_record(folder, f"model_{name}", *point, values, stops=fit.STOPS)
         kept["model"][f"model_{name}"] = (kicks[name], *result)
         try:
-            result = fit.transistor_record(folder, f"transistors_{name}", *point)
+            result = fit.transistor_record(folder, f"transistors_{name}", *point, stops=fit.STOPS)
         except (fit.FitError, MeasureError) as error:
             absent(error, f"transistors_{name}")
             kept["transistors"][f"transistors_{name}"] = None
@@ -105,7 +105,7 @@ def model_point(folder, vdd, name, level, rx, values, reference):
     try:
         for _ in range(2):
             final, kicked, _ = fit.model_record(folder, f"startup_{label}", vdd, level, rx, kick, values,
-                                                stop=STARTUP_STOP, squarer=False)
+                                                load="", stops=(STARTUP_STOP,))
             if kicked < STARTUP_FROM:
                 break
             kick *= STARTUP_KICKED / kicked
@@ -119,7 +119,8 @@ def model_point(folder, vdd, name, level, rx, values, reference):
     # Kicked start near the final amplitude, as in the fit
     kick = grown[1] if grown else reference_kick
     try:
-        amplitude, _, _ = fit.model_record(folder, f"amp_{label}", vdd, level, rx, kick, values, squarer=False)
+        amplitude, _, _ = fit.model_record(folder, f"amp_{label}", vdd, level, rx, kick, values, load="",
+                                           stops=fit.STOPS)
         if amplitude < LEAST_AMPLITUDE:
             raise SweepError(f"the envelope ends at {amplitude * 1e3:.3g} mV")
         frequency = settled_frequency(folder / f"amp_{label}.txt")
@@ -197,9 +198,9 @@ def main(frequency_only=False):
                     arguments = (folder, f"{kind}_{label}", vdd, levels[name], rx * 1e3, kicks[name, rx])
                     try:
                         if kind == "model":
-                            amplitude, _, _ = fit.model_record(*arguments, values)
+                            amplitude, _, _ = fit.model_record(*arguments, values, stops=fit.STOPS)
                         else:
-                            amplitude, _, _ = fit.transistor_record(*arguments)
+                            amplitude, _, _ = fit.transistor_record(*arguments, stops=fit.STOPS)
                     except (fit.FitError, MeasureError) as error:
                         absent(error, f"{kind} {label}")
                         continue
