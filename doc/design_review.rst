@@ -71,16 +71,18 @@ another run is named.
      - blocker
      - Pushing runs at tt only. Mismatch and the two loop faults aim at the AC loop testbench.
        Once the core was drawn, Magic's netlists made every finger a PSP device and the CI run of
-       commit bb53c4f took 1545 s. Three changes since: `make pex` folds alike fingers into one
-       device with m (194 MOS devices down to 63, a start_full record 2.2 times faster), pushing
+       commit bb53c4f took 1545 s. Four changes since: `make pex` folds alike fingers into one
+       device with m (194 MOS devices down to 63, a start_full record 2.2 times faster); pushing
        and phase noise start from the operating point with a kicked resonator (2 us instead of
-       4.5 us), and the model testbench compares short kicked records. The model testbench
-       (about 12.5 CPU minutes a corner) and its planted fault, which reruns it at the four
-       corners after the other rows, keep the run over the 15 minute budget. The CI run of commit
-       9f13664 took 2466 s, 970 s for the rows (start-up transients 3.5 to 5.1 minutes each, the
-       model testbench 10.8 to 11.7) and 1420 s for the planted faults, almost all of it the
-       model fault, which sign-off ran on two cores. The budget stays on the pending list.
-     - The wall time printed by .ci/run, recorded in the README.
+       4.5 us); the model testbench compares short kicked records; and those records run at
+       100 ps and end where they have settled, the model is calibrated against the squarer's input
+       admittance, the phase-noise record runs at 50 ps, and the second loop fault is planted in
+       the drawn amplifier's configuration, so that the model fault gets four cores (failure
+       notes, "Model testbench over the CI budget"). Before the last change the CI run of commit
+       9f13664 took 2466 s, the model testbench 10.8 to 11.7 minutes a corner.
+     - The wall time printed by .ci/run, recorded in the README: 798 s in the CI run of commit
+       afb22e4 (484 s for the macro's rows, the start-up transients 3.6 to 5.3 minutes each, the
+       model testbench 1.9 to 3.5 CPU minutes; 167 s for the macro's planted faults).
    * - R7
      - Stage currents did not buy the planned poles once every node was counted with the next
        gate's Miller term.
@@ -103,12 +105,14 @@ another run is named.
      - gain_db is printed only when a rising crossing exists and rise_db is below 0 dB, so such a
        sample gives no figure and fails loop_gain_full or loop_gain_mismatch.
      - loop_full at ff_cold shows it: rise_db is +2.1 dB and no gain_db is printed, and the
-       start_full transient at ff_cold does not start. The case is kept as a planted fault of the
-       sign-off configuration. In the first build it was the stage 2 diode with its width's digits
-       swapped (10.5 dB and +1.7 dB at ss_cold). With the present stage 2 load that slip no longer
-       pushed the rising crossing over 0 dB, so the planted slip is now a decimal point (0.58 um
-       for 5.8 um), whose rising crossing reads +0.36 dB at ss_cold (single loop_full run of a
-       scratch copy). It fails loop_gain_mismatch in the CI run of commit ab8874b.
+       start_full transient at ff_cold does not start. The case is kept as a planted fault. In
+       the first build it was the stage 2 diode with its width's digits swapped (10.5 dB and
+       +1.7 dB at ss_cold). With the present stage 2 load that slip no longer pushed the rising
+       crossing over 0 dB, so the planted slip is now a decimal point (0.58 um for 5.8 um), whose
+       rising crossing reads +0.36 dB at ss_cold (single loop_full run of a scratch copy). It
+       failed loop_gain_mismatch of the sign-off configuration in the CI run of commit ab8874b.
+       Since commit afb22e4 it is planted in the drawn amplifier's configuration, which repeats
+       the mismatch row for it, so that the model fault gets four cores (row R6).
    * - C2
      - Current-source loads give stage gains of 10 or more, so A12 is far too high for the window
        and no load capacitor gives the gain and the lag together.

@@ -308,3 +308,33 @@ records and 2 us records the ringing decayed, but the last two 0.6 us windows st
 2.5 %, because the burst overshot the final amplitude by a third. The burst now ends at 0.7 of the
 final amplitude and the transistor records run for 3 us (model testbench notes).
 
+
+Model testbench over the CI budget
+----------------------------------
+
+With 3 us transistor records, four model records that carried the squarer's transistors and a
+25 ps step, the model testbench took 10.8 to 11.7 CPU minutes a corner (CI run of commit 9f13664).
+It started after the start-up transients and ended the rows, and its planted fault ran it again at
+the four corners on two cores, since sign-off shares the cores among a configuration's faults:
+2466 s of wall time, against a budget of 15 minutes. Scratch runs at ss_cold then showed where the
+time went and what the figure depends on.
+
+- The step: a record at 50 or 100 ps read the same amplitude as at 25 ps to 0.7 % (trapezoidal
+  integration keeps amplitude and warps frequency), in about 0.5 and 0.4 of the time.
+- The record length: only the records at ss_cold still ring after 1 us (the full range by about
+  8 % peak to peak at 3 us, economy less); at the other corners every record is flat by 0.4 us
+  after the burst, so it can end at 0.9 us.
+- The squarer: 39 PSP devices cost a third of a transistor record and most of a model record. A
+  linear load of its input admittance changed the ringing at ss_cold (0.4 us period, not decaying,
+  31.1 against 30.7 mV), so the compared records keep its transistors, and only the model's
+  calibration records, whose model has no slow bias, take the admittance.
+- The mirror: VBP held by ideal sources at the mirror's operating point read 32.7 against 30.7 mV
+  at ss_cold, so the records keep the mirror's transistors too.
+- Longer or smaller bursts: 45 to 107 mV bursts all left the same ringing at ss_cold, since it comes
+  from the stage biases settling, and all read 30.72 to 30.75 mV at 3 us.
+
+The records now run at 100 ps with the burst and the drive at the warped frequency, and end at the
+first of 0.9, 1.5, 2.0, 2.5 and 3.0 us where they have settled; the model is calibrated against
+the squarer's input admittance; the phase-noise record runs at 50 ps; and the second loop fault
+moved to the drawn amplifier's configuration, so the model fault has four cores and runs its four
+corners at once. Single runs with signoff sim took 1.5 to 2.8 CPU minutes a corner.

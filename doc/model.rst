@@ -53,7 +53,10 @@ their own bias through large capacitors, as in the preamp testbench.
   current gives the large-signal transadmittance at each step.
 * A model transient with the first isat settles where the describing function of the tanh has
   fallen to the compression that the linear loop needs. isat is then scaled so that the model
-  reaches this compression at the XI amplitude where the driven transistors reach it.
+  reaches this compression at the XI amplitude where the driven transistors reach it. In this
+  calibration record the squarer is a conductance and a capacitance on XI, its input admittance
+  at 602.5 MHz from an AC run of the squarer at the corner (6.5 to 9.5 uS and 8 to 13 fF), which the
+  linear loop sees as it sees the squarer's transistors.
 
 The large-signal fit is made on the whole amplifier because stage 3 alone is not a tanh. Its
 negative swing cuts off at the bias current while the positive swing keeps rising, and most of the
@@ -70,44 +73,67 @@ transistor at the high peaks) is therefore outside the fit.
 Comparison with the transistors
 -------------------------------
 
-Each range is then run twice with the bench resonator, for 2 us with the model and for 3 us with
-the extracted amplifier and mirror. In both records the squarer's transistors load XI and drive
-20 fF, as in the macro. Both records start from the DC operating point. The resonator of
-`benches/kick.inc` drives a 602.5 MHz burst of 90 cycles (0.15 us) in series with the motional
-arm, sized from a first model run so that it ends at 0.7 of the final amplitude, since the swing
-keeps rising for about 0.1 us after the burst. The steady amplitude is the mean XI envelope of the
-last 0.6 us, and it is only taken when the 0.6 us before agrees within 2 %. error_pct is the worse
-range's difference from the transistor amplitude, in percent of it.
+Each range is then run with the bench resonator twice, once with the model and once with the
+extracted amplifier and mirror. In both records the squarer's transistors load XI and drive 20 fF,
+as in the macro. Both records start from the DC operating point. The resonator of
+`benches/kick.inc` drives a burst of 90 cycles (0.15 us) in series with the motional arm, sized
+from the calibration record so that it ends at 0.7 of the final amplitude, since the swing keeps
+rising for about 0.1 us after the burst. The steady amplitude is the mean XI envelope of the last
+0.6 us. error_pct is the worse range's difference from the transistor amplitude, in percent of it.
 
-The squarer, the burst size and the longer transistor records all come from the full range at
-ss_cold. There the amplitude of the amplifier alone rang about its mean with a period near 0.7 us
-and did not decay within 2 us (XI between 19 and 46 mV), and the squarer's load damps it. With a
-burst that overshot, the ringing with the squarer still left the last two windows of a 2 us record
-2.5 % apart, and with the smaller burst 1.97 %, too close to the 2 % rule to rely on.
+A record halts at 0.9, 1.5, 2.0 and 2.5 us (ngspice in pipe mode, `stop` and `resume`) and ends at
+the first of them where the two halves of its last 0.6 us agree within 2 % and its envelope varies
+by less than 5 % over that span. Otherwise it runs to 3 us, where the 0.6 us before must agree with
+the last 0.6 us within 2 %, or the testbench fails. At tt, ss_hot and ff_cold every record is flat
+within 0.4 us of the burst and ends at 0.9 us (at ff_cold the full-range model record ran to
+1.5 us). At ss_cold the amplitude rings about its mean with a period near 0.6 us, 8 % peak to
+peak at 3 us in the full range (failure notes, "Amplitude that rings at ss_cold"), so the full-range
+transistor record runs to 3 us and the economy one to 2 us, and the 0.6 us windows span about one
+period of the ringing.
+
+The records and the drive staircase take a 100 ps step, four times the start-up testbenches'.
+Trapezoidal integration at a step h rings a resonance f at atan(pi f h) / (pi h), 595.6 MHz for
+602.5 MHz at 100 ps, and gives the circuit's response at f there, so the step moves the frequency
+and hardly the amplitude: single 3 us records at ss_cold read 30.736, 30.733 and 30.744 mV on the
+transistors (full range) at 25, 50 and 100 ps, 28.80, 28.77 and 28.86 mV in economy, and 33.52,
+33.46 and 33.30 mV on the model (full range). The burst and the drive run at the warped frequency,
+so that the circuit sees 602.5 MHz, and the frequency that a record prints is mapped back. The
+sweeps below read frequencies and keep 25 ps.
+
+The squarer's transistors stay in the compared records, and so do the mirror's, because the full
+range at ss_cold depends on both: with the squarer replaced by its input admittance the ringing
+changed (0.4 us period, not decaying) and the amplitude read 31.1 against 30.7 mV, and with VBP
+held at the mirror's operating point 32.7 mV (failure notes, "Model testbench over the CI budget").
 
 Results
 -------
 
-The figures below are from the sign-off run of the CI run on a clean clone of commit ca6645f, on
+The figures below are from the sign-off run of the CI run on a clean clone of commit afb22e4, on
 the extracted amplifier and mirror with the squarer as a schematic. Amplitudes are the
 zero-to-peak XI envelope in mV, and the CPU time is that of the whole testbench at one corner.
 
 ==========  ==========  ================  ==========  ================  =========  =========
 corner      full model  full transistors  econ model  econ transistors  error_pct  CPU (min)
 ==========  ==========  ================  ==========  ================  =========  =========
-tt          37.91       38.01             37.83       38.53             1.82       12.5
-ss_cold     33.52       30.74             29.54       28.80             9.07       12.1
-ss_hot      41.68       37.37             41.61       42.29             11.54      12.2
-ff_cold     33.32       33.36             32.87       33.15             0.86       12.8
+tt          37.08       37.81             37.25       38.34             2.84       1.9
+ss_cold     33.11       30.74             29.59       28.81             7.73       3.5
+ss_hot      40.52       37.55             40.48       42.05             7.89       2.0
+ff_cold     32.92       33.12             32.22       32.98             2.30       2.1
 ==========  ==========  ================  ==========  ================  =========  =========
 
-At tt, ff_cold and in economy the model stays within 2.6 % of the transistors. In the full range at
-ss_cold and ss_hot it reads 9 and 12 % high. Both are corners at 1.08 V, where XO swings closest
+Every record ended at 0.9 us except the transistor records at ss_cold (3 us in the full range,
+2 us in economy) and the full-range model record at ff_cold (1.5 us). The squarer's input
+admittance at 602.5 MHz read 6.5 to 9.5 uS and 8.1 to 13.2 fF over the corners. In the CI run of
+commit ca6645f, with 25 ps records of 2 and 3 us and a calibration record that carried the
+squarer's transistors, the same testbench read 1.82, 9.07, 11.54 and 0.86 % and took 12.1 to
+12.8 CPU minutes a corner.
+
+At tt, ff_cold and in economy the model stays within 4 % of the transistors. In the full range at
+ss_cold and ss_hot it reads 8 % high. Both are corners at 1.08 V, where XO swings closest
 to the supply and the stage 3 load leaves saturation on its high peaks, which the fit never sees
 because it holds XO at AC ground. The planted fault of the model (the stage 3 load drawn 268 um
-wide for 168 um) makes that clipping worse: in single runs of the testbench on a patched copy the
-full range read 49.9 mV on the model against 26.7 mV on the transistors at ss_hot, and 42.2
-against 35.1 mV at ss_cold.
+wide for 168 um) makes that clipping worse: in the planted-fault run of the same CI run the
+testbench read 83.9 % at ss_hot and 18.6 % at ss_cold (9.2 % at tt, 0.7 % at ff_cold).
 
 At tt the transistor XI sits about 5 mV below its bias while it oscillates, and its positive peak
 is about 3 mV higher than its negative one, where the model stays centred. The model runs about
@@ -122,9 +148,15 @@ it makes two records.
 
 * A start-up record of 6 us from a kick that leaves XI near 0.5 mV. The start-up time runs from
   the last rise of the XI envelope through 1 mV to 90 % of its final value.
-* A kicked record of 2 us that starts near the final amplitude, with the kick scaled from the
+* A kicked record that starts near the final amplitude, with the kick scaled from the
   start-up record. It gives the steady amplitude and the frequency, with the settling rule of the
-  fit (the last two 0.6 us windows within 2 %).
+  fit.
+
+The sweep's records, and the fit's records that it reruns for their frequencies, take a 25 ps
+step. The results below were made before the fit's records gained their stops: every kicked
+record of the sweep ran for 2 us, the fit's model records for 2 us and its transistor records for
+3 us (the supply sweep: 2 us), all at 25 ps, and the last two 0.6 us windows had to agree within
+2 %. The sweeps have not been run again since.
 
 The sweep's model records leave out the squarer, because its transistors make a 2 us record take
 about 70 s where the model alone takes 2 s. The fit's own records keep the squarer, and at the

@@ -39,7 +39,7 @@ drawn from the kit's PCells by two short KLayout scripts and simulated extracted
 ## Results
 
 Every figure below is from the sign-off run (`make test` in `.ci/run`) of the CI run on a clean
-clone of commit ca6645f on 2026-12-25, with the amplifier and the mirror extracted from their drawn
+clone of commit afb22e4 on 2026-12-25, with the amplifier and the mirror extracted from their drawn
 layouts (capacitance only, alike fingers folded) and the squarer as a schematic, unless another run
 is named. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and
 ff_cold (1.32 V, -20 C). A dash means that the testbench printed no figure, and the reason is on
@@ -62,8 +62,8 @@ netlists carry no wire loads since the blocks were drawn, and whose schematics a
 
 Without wiring the full range has too much gain: its rising crossing is above 0 dB, so the
 schematic prints no gain_db. The sizes are set for the drawn core, whose wiring costs 1.1 to 1.3 dB.
-Over 30 mismatch seeds at ss_cold the full range's least loop gain is 5.73 dB (loop_gain_mismatch,
-at least 3 dB).
+Over 30 mismatch seeds at ss_cold the full range's least loop gain is 5.21 dB (loop_gain_mismatch,
+at least 3 dB), and 5.15 dB in the drawn amplifier's configuration.
 
 The other figures, extracted core:
 
@@ -84,7 +84,7 @@ The other figures, extracted core:
 | supply current, full range | start_full | 2.48 mA |  |  |  | at most 3.2 mA at tt |
 | supply current, economy | start_econ | 1.86 mA |  |  |  | at most 2.0 mA at tt |
 | spurious-mode margin, full / economy | stability | 7.80 / 7.21 dB | 6.73 / 6.41 dB | 6.16 / 7.01 dB | 9.04 / 8.02 dB | at least 6 dB |
-| model against transistors, worse range | model | 1.82% | 9.07% | 11.54% | 0.86% | at most 15% |
+| model against transistors, worse range | model | 2.84% | 7.73% | 7.89% | 2.30% | at most 15% |
 | pushing, 1.08 to 1.32 V (stretch) | pushing | 488.5 ppm |  |  |  | at most 300 ppm |
 | loaded Q, full range | noise | 82.8 | 75.0 | 82.7 | 82.9 | recorded |
 | phase noise at 1 MHz, Leeson with the loaded Q (stretch) | noise | -128.5 dBc/Hz | -125.7 dBc/Hz | -128.2 dBc/Hz | -127.6 dBc/Hz | at most -110 dBc/Hz |
@@ -94,7 +94,7 @@ slope of the loop gain at its falling crossing. With the resonator's own Q of 14
 4.4 to 5.2 dB lower (pn_resonator_q_dbc, printed beside them). Pushing and phase noise start from
 the operating point with a kicked resonator, since start_full shows the start-up. The model rows
 come from the model testbench, which fits the Verilog-A model from block runs of the extracted
-amplifier and mirror at each corner and compares short kicked records of both.
+amplifier and mirror at each corner and compares short kicked records of both (the model note).
 
 The full range is held within about 1 dB over the corners, but its gap between the crossings is
 8.1 to 8.8 dB and it must sit low in the window to grow fast enough, so it reads under 6 dB at
@@ -103,11 +103,12 @@ at ss_cold its amplitude rings with a period near 0.65 us after any disturbance.
 open problem of the design (the loop analysis note and the failure notes). Both drawn blocks pass
 DRC with zero errors and LVS. The planted faults are caught: the two circuit slips in the
 preamplifier fail loop_gain_mismatch, the stage 3 load slip fails model_amplitude and the dropped
-Via2 in the amplifier fails lvs. The CI run of commit 9f13664, whose only change to what the
-rows run is an unused import dropped from the model fit, gave the same figures and took 2466 s of
-wall time on 8 cores with the machine to itself: 970 s for the rows and 1420 s for the planted faults. That is over the 15
-minute budget (pending list), because the model testbench costs about 11 CPU minutes a corner and
-its planted fault reruns it at the four corners on two cores after the other rows.
+Via2 in the amplifier fails lvs. The CI run of commit afb22e4 took 798 s of wall time on 8 cores
+with the machine to itself, within the 15 minute budget: 484 s for the macro's rows, 167 s for its
+planted faults and 147 s for the rest (the Python packages, pytest, the layouts and their
+extraction, and the two drawn-block configurations). The model testbench took 1.9 to 3.5 CPU
+minutes a corner, where it took 11 before (the failure notes, "Model testbench over the CI
+budget").
 
 Rows that are missed are listed with their reasons in `signoff/pending`, which CI prints. The
 datasheet is `doc/datasheet.rst`. The design notes are in `doc/`: the loop analysis
@@ -135,7 +136,8 @@ amplitude, duty cycle, supply current and CLK edges while XI is at rest):
 
     make start
 
-Tests (pytest on the measurement package, then `signoff run` on every configuration in `signoff/`):
+Tests (pytest on the measurement package, the finger folding and the model testbench's record
+handling, then `signoff run` on every configuration in `signoff/`):
 
     make test
 
@@ -162,14 +164,16 @@ RUN="..."` writes the datasheet's table and curves from a sign-off build.
 | configuration | kind | what it holds |
 |---|---|---|
 | signoff/sculpin.toml | models | every row of the specification on the whole macro, amplifier and mirror extracted |
-| signoff/sculpin_amp.toml | analog | the drawn amplifier alone: DRC, LVS, loop_gain_full |
+| signoff/sculpin_amp.toml | analog | the drawn amplifier alone: DRC, LVS, loop_gain_full, loop_gain_mismatch |
 | signoff/sculpin_bias.toml | analog | the drawn mirror alone: DRC, LVS, loop_gain_econ |
 
 Sign-off also plants four faults, each a patch applied to a copy of the project: the stage 1
-economy diode ten times too wide (too little loop gain), the stage 2 diode with a slipped decimal
-point (too much gain: the rising crossing goes above 0 dB), both of which must fail
-loop_gain_mismatch, the stage 3 load drawn 268 um wide for 168 um, which clips XO at 1.08 V where
-the model's fit cannot see it and must fail model_amplitude, and a Via2 left out under the
-amplifier's capacitor bottom plates, which must fail lvs.
+economy diode ten times too wide (too little loop gain) and the stage 3 load drawn 268 um wide for
+168 um, which clips XO at 1.08 V where the model's fit cannot see it, in the macro's configuration,
+which must fail loop_gain_mismatch and model_amplitude; the stage 2 diode with a slipped decimal
+point (too much gain: the rising crossing goes above 0 dB), which must fail loop_gain_mismatch, and
+a Via2 left out under the amplifier's capacitor bottom plates, which must fail lvs, in the drawn
+amplifier's configuration. Sign-off shares the cores among the faults of a configuration, so two
+faults a configuration give the model fault four cores, one for each corner.
 
 The macro has no logic, so there is no logic testbench, reset test or digital flow.
