@@ -7,7 +7,9 @@ sculpin frequency pushing, full range, one record from 1.08 V stepped to 1.32 V
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* 11 significant digits: with 8, two scratch records wrote two equal times (at the last point
+* and near a breakpoint), which the measurement package refuses
+option numdgt=10
 
 * SUPPLY STEP
 * The record starts at the operating point at 1.08 V and the kick brings the resonator near its

@@ -11,7 +11,9 @@ tran 10p 4.5u 0 25p
 * WAVEFORMS FOR THE MEASUREMENT PACKAGE
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+* 11 significant digits: with 8, two scratch records wrote two equal times (at the last point
+* and near a breakpoint), which the measurement package refuses
+option numdgt=10
 wrdata wave.txt v(xi) v(clk) i(vsup)
 .endc
 .end

@@ -247,7 +247,9 @@ sweeps were run again on the final netlists (netlists of commit ab8874b).
   falls under 6 dB and the ring-mode margin under 6 dB at ss_cold_high, and the full range is
   under 6 dB at ss_cold_high, ss_hot_bcs and ff_cold_wcs. The compensation share that takes current
   at high supply and fast process acts with full strength at ss_cold_high, where the slow devices
-  need the current. These cases are listed on the pending list. squarer_block at the crossings
+  need the current. These cases are listed on the pending list, with three attempts on the
+  compensation share that the failure notes record ("Crossing corners and the supply
+  compensation"); none went in. squarer_block at the crossings
   (commit 847f053, same squarer netlist) toggled on every cycle with 30 mV on XI, duty cycle 49.1
   to 49.7%. bias_block settles within 0.24 to 0.43 us there (stage 1 load current in the table).
 

@@ -338,3 +338,40 @@ first of 0.9, 1.5, 2.0, 2.5 and 3.0 us where they have settled; the model is cal
 the squarer's input admittance; the phase-noise record runs at 50 ps; and the second loop fault
 moved to the drawn amplifier's configuration, so the model fault has four cores and runs its four
 corners at once. Single runs with signoff sim took 1.5 to 2.8 CPU minutes a corner.
+
+Crossing corners and the supply compensation
+--------------------------------------------
+
+`make crossings` found three misses at the crossing corners (design review notes): the full range
+cannot grow at ff_hot_low (rising crossing +0.23 dB), economy reads 5.72 dB and the ring-mode
+margin 5.54 dB at ss_cold_high, and the full range reads 5.17 to 5.51 dB at ss_cold_high,
+ss_hot_bcs and ff_cold_wcs. The gain of the full range spans about 3 dB over the eight corners,
+from 5.17 dB at ff_cold_wcs to above the top of the window at ff_hot_low, while the window between
+6 dB and the rising crossing is 8.1 to 8.9 dB wide at seven corners and 6.55 dB at ss_hot_bcs
+(5.51 dB against a rising crossing at -1.04 dB). Three attempts on the supply and process
+compensation share, each on a scratch copy, drawn and extracted, with loop_full, loop_econ and
+stability at the four sign-off and the four crossing corners (signoff sim, 2026-12-25):
+
+- Attempt 1, XRV 30 um for 24 um (a weaker share): the full range read 6.53, 6.59, 5.91 and
+  6.11 dB at tt, ss_cold, ss_hot and ff_cold, 6.29 dB at ss_cold_high, 6.21 dB at ff_cold_wcs and
+  5.53 dB at ss_hot_bcs (rising crossing -0.59 dB); ff_hot_low rose to +0.89 dB. Economy read
+  7.43 dB at ss_cold_high, the ring-mode margin 5.43 dB.
+- Attempt 2, XRV 36 um: 6.82, 6.91, 6.05 and 6.57 dB at the four sign-off corners, which would
+  meet loop_gain_full, and 6.94 and 6.85 dB at ss_cold_high and ff_cold_wcs; 5.52 dB at
+  ss_hot_bcs (-0.24 dB), ff_hot_low +1.48 dB, rising crossing -0.88 dB at tt and -0.28 dB at
+  ff_cold. Economy 8.50 dB at ss_cold_high, ring-mode margin 5.36 dB. Its start_full records
+  (4.5 us) did not start: XI swung by 0.55 mV at the end at tt, and at ff_cold the envelope never
+  grew.
+- Attempt 3, XNV1 and XNV2 at 0.6 um for 1.2 um (the share's diode at twice the current density):
+  6.87, 6.90, 6.12 and 6.60 dB at the sign-off corners, ss_hot_bcs without a figure (+0.11 dB),
+  ff_hot_low +2.29 dB, rising crossing -0.77 dB at tt. Ring-mode margin 5.38 dB at ss_cold_high.
+
+A weaker share raised the gain most at 1.32 V (by 1.0 to 1.7 dB at ss_cold_high and ff_cold_wcs)
+and least at ss_hot_bcs (0.02 dB), and it raised the rising crossing at ff_hot_low by 0.7 to 2.1 dB.
+The two hot corners at 1.08 V need opposite moves, more gain at ss_hot_bcs and less at ff_hot_low,
+and both stayed out. Every attempt also brought the rising crossing at tt to -1.4 dB or higher,
+where the full range did not settle within the 4.5 us start-up record ("Full-range loop gain over
+the corners", attempt 3; attempt 2 here did not start at all), and lowered the ring-mode margin at
+ss_cold_high. None went in. Holding
+the crossings needs a wider window, which the preamplifier's lag sets, and less process spread at
+hot and low supply, which the share does not give.

@@ -156,7 +156,10 @@ The sweep's records, and the fit's records that it reruns for their frequencies,
 step. The results below were made before the fit's records gained their stops: every kicked
 record of the sweep ran for 2 us, the fit's model records for 2 us and its transistor records for
 3 us (the supply sweep: 2 us), all at 25 ps, and the last two 0.6 us windows had to agree within
-2 %. The sweeps have not been run again since.
+2 %. The sweeps have not been run again since, except one `model_supply` run at tt and 1.2 V
+after the change (signoff sim on 2026-12-25, 3.4 CPU minutes), which read 602.29 against 602.47 MHz
+in the full range (-290 ppm) and 602.02 against 602.06 MHz in economy (-63 ppm), where the table
+below has -297 and -58 ppm.
 
 The sweep's model records leave out the squarer, because its transistors make a 2 us record take
 about 70 s where the model alone takes 2 s. The fit's own records keep the squarer, and at the

@@ -98,8 +98,10 @@ amplifier and mirror at each corner and compares short kicked records of both (t
 
 The full range is held within about 1 dB over the corners, but its gap between the crossings is
 8.1 to 8.8 dB and it must sit low in the window to grow fast enough, so it reads under 6 dB at
-ss_hot and ff_cold. At ss_cold and ss_hot it has not settled within the 4.5 us start-up record, and
-at ss_cold its amplitude rings with a period near 0.65 us after any disturbance. This stays the
+ss_hot and ff_cold. A weaker compensation share lifts it over 6 dB at all four corners, but then
+it does not start within the 4.5 us record at tt and ff_cold (failure notes, "Crossing corners and
+the supply compensation"). At ss_cold and ss_hot it has not settled within the 4.5 us start-up record, and
+at ss_cold its amplitude rings with a period near 0.6 us after any disturbance. This stays the
 open problem of the design (the loop analysis note and the failure notes). Both drawn blocks pass
 DRC with zero errors and LVS. The planted faults are caught: the two circuit slips in the
 preamplifier fail loop_gain_mismatch, the stage 3 load slip fails model_amplitude and the dropped
