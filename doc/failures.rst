@@ -313,7 +313,7 @@ Model testbench over the CI budget
 ----------------------------------
 
 With 3 us transistor records, four model records that carried the squarer's transistors and a
-25 ps step, the model testbench took 10.8 to 11.7 CPU minutes a corner (CI run of commit 9f13664).
+25 ps step, the model testbench took 10.8 to 11.7 minutes a corner (CI run of commit 9f13664).
 It started after the start-up transients and ended the rows, and its planted fault ran it again at
 the four corners on two cores, since sign-off shares the cores among a configuration's faults:
 2466 s of wall time, against a budget of 15 minutes. Scratch runs at ss_cold then showed where the

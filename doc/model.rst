@@ -94,9 +94,9 @@ period of the ringing.
 The records and the drive staircase take a 100 ps step, four times the start-up testbenches'.
 Trapezoidal integration at a step h rings a resonance f at atan(pi f h) / (pi h), 595.6 MHz for
 602.5 MHz at 100 ps, and gives the circuit's response at f there, so the step moves the frequency
-and hardly the amplitude: single 3 us records at ss_cold read 30.736, 30.733 and 30.744 mV on the
-transistors (full range) at 25, 50 and 100 ps, 28.80, 28.77 and 28.86 mV in economy, and 33.52,
-33.46 and 33.30 mV on the model (full range). The burst and the drive run at the warped frequency,
+and hardly the amplitude: single records at ss_cold (3 us on the transistors, 2 us on the model)
+read 30.736, 30.733 and 30.744 mV on the transistors (full range) at 25, 50 and 100 ps, 28.80,
+28.77 and 28.86 mV in economy, and 33.52, 33.46 and 33.30 mV on the model (full range). The burst and the drive run at the warped frequency,
 so that the circuit sees 602.5 MHz, and the frequency that a record prints is mapped back. The
 sweeps below read frequencies and keep 25 ps.
 

@@ -49,9 +49,9 @@ SQUARER = "xsq xi clk sq_rail vdd 0 sculpin_squarer\nCCLK clk 0 20f"
 # TIME STEPS
 # Trapezoidal integration at a step h rings a resonance f at atan(pi f h) / (pi h) and gives the
 # circuit's response at f there (the bilinear map), so a coarse step moves the frequency and hardly
-# the amplitude. Single 3 us runs at ss_cold at 25, 50 and 100 ps: transistors, full range, 30.736,
-# 30.733 and 30.744 mV; economy 28.80, 28.77 and 28.86 mV; model, full range, 33.52, 33.46 and
-# 33.30 mV. The records and the drive staircase therefore run at 100 ps, which takes about 0.4 of
+# the amplitude. Single runs at ss_cold at 25, 50 and 100 ps (3 us transistor and 2 us model
+# records): transistors, full range, 30.736, 30.733 and 30.744 mV; economy 28.80, 28.77 and
+# 28.86 mV; model, full range, 33.52, 33.46 and 33.30 mV. The records and the drive staircase therefore run at 100 ps, which takes about 0.4 of
 # the CPU time of 25 ps, and their burst and drive run at the warped frequency, so that the circuit
 # sees FREQ. Records that read a frequency (the sweeps) keep 25 ps.
 STEP = 25e-12

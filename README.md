@@ -109,7 +109,7 @@ Via2 in the amplifier fails lvs. The CI run of commit afb22e4 took 798 s of wall
 with the machine to itself, within the 15 minute budget: 484 s for the macro's rows, 167 s for its
 planted faults and 147 s for the rest (the Python packages, pytest, the layouts and their
 extraction, and the two drawn-block configurations). The model testbench took 1.9 to 3.5 CPU
-minutes a corner, where it took 11 before (the failure notes, "Model testbench over the CI
+minutes a corner, where it took 12 before (the failure notes, "Model testbench over the CI
 budget").
 
 Rows that are missed are listed with their reasons in `signoff/pending`, which CI prints. The
