@@ -82,7 +82,8 @@ another run is named.
        9f13664 took 2466 s, the model testbench 10.8 to 11.7 minutes a corner.
      - The wall time printed by .ci/run, recorded in the README: 798 s in the CI run of commit
        afb22e4 (484 s for the macro's rows, the start-up transients 3.6 to 5.3 minutes each, the
-       model testbench 1.9 to 3.5 CPU minutes; 167 s for the macro's planted faults).
+       model testbench 1.9 to 3.5 CPU minutes; 167 s for the macro's planted faults), and 806 s
+       in the CI run of commit 694ffa1.
    * - R7
      - Stage currents did not buy the planned poles once every node was counted with the next
        gate's Miller term.

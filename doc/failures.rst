@@ -375,3 +375,16 @@ the corners", attempt 3; attempt 2 here did not start at all), and lowered the r
 ss_cold_high. None went in. Holding
 the crossings needs a wider window, which the preamplifier's lag sets, and less process spread at
 hot and low supply, which the share does not give.
+
+Seed levels under the records' rounding
+---------------------------------------
+
+The start-up records were written with 8 significant digits, so XI near 0.6 V moved in steps of
+10 nV. Seed levels of a few nanovolts read from them ("Bias settling at ss_cold" above, and the
+start-up at ss_cold in the loop analysis note) lay under that step, and the turn to growth, which
+the measurement takes where the smoothed envelope leaves its 1 nV floor, read 1.82 us in the full
+range at ss_cold. The records now carry 11 digits (commit 009f14e). In the CI run of commit
+694ffa1 the full-range envelope at ss_cold falls to about 0.04 nV near 1.4 us and turns to growth
+at 1.92 us; the other turns to growth moved by up to 0.02 us, and every other figure of the
+start-up and pushing records agreed with the CI run of commit afb22e4 to the digits that the
+README prints.

@@ -234,11 +234,13 @@ commit ab8874b (`make plots`):
 
 .. image:: xi_envelope_ss_cold.png
 
-The ramp leaves about 0.2 mV on XI, which decays to some 5 nV while the stage biases settle. The
-gated PMOS across each drain-gate pair brings D1 to its bias within about 0.7 us, but G2, dragged
-down through the coupling capacitor as D1 falls, recovers only through its pseudo-resistor, and
-the envelope turns to growth near 1.8 us. It then grows by about 25 times every 0.5 us and reaches
-about 35 mV near 3.8 us with a small overshoot, so the last two 0.5 us means still differ by more
-than 2% and the record gives no start-up figure. The start-up would be near 3.7 us, over the 3 us
-limit in any case. CLK stays low until about 3.7 us, when XI has passed the squarer's detector
+The ramp leaves about 0.2 mV on XI, which decays to some 5 nV while the stage biases settle (as read
+from a record written with 8 digits, whose step near 0.6 V is 10 nV; with 11 digits the CI run of
+commit 694ffa1 reads about 0.04 nV near 1.4 us and the turn to growth at 1.92 us, failure notes).
+The gated PMOS across each drain-gate pair brings D1 to its bias within about 0.7 us, but G2,
+dragged down through the coupling capacitor as D1 falls, recovers only through its pseudo-resistor,
+and the envelope turns to growth near 1.8 us. It then grows by about 25 times every 0.5 us and
+reaches about 35 mV near 3.8 us with a small overshoot, so the last two 0.5 us means still differ by
+more than 2% and the record gives no start-up figure. The start-up would be near 3.7 us, over the 3
+us limit in any case. CLK stays low until about 3.7 us, when XI has passed the squarer's detector
 threshold, and shows no edge before.

@@ -39,7 +39,7 @@ drawn from the kit's PCells by two short KLayout scripts and simulated extracted
 ## Results
 
 Every figure below is from the sign-off run (`make test` in `.ci/run`) of the CI run on a clean
-clone of commit afb22e4 on 2026-12-25, with the amplifier and the mirror extracted from their drawn
+clone of commit 694ffa1 on 2026-12-25, with the amplifier and the mirror extracted from their drawn
 layouts (capacitance only, alike fingers folded) and the squarer as a schematic, unless another run
 is named. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and
 ff_cold (1.32 V, -20 C). A dash means that the testbench printed no figure, and the reason is on
@@ -71,8 +71,8 @@ The other figures, extracted core:
 |---|---|---|---|---|---|---|
 | start-up, full range | start_full | 2.73 us | - | - | 2.29 us | at most 3 us |
 | start-up, economy | start_econ | 1.12 us | 2.35 us | 1.90 us | 1.00 us | at most 3 us |
-| turn to growth, full range | start_full | 0.45 us | 1.82 us | 1.08 us | 0.24 us | recorded |
-| turn to growth, economy | start_econ | 0.18 us | 0.87 us | 0.28 us | 0.21 us | recorded |
+| turn to growth, full range | start_full | 0.44 us | 1.92 us | 1.08 us | 0.24 us | recorded |
+| turn to growth, economy | start_econ | 0.18 us | 0.89 us | 0.29 us | 0.21 us | recorded |
 | frequency, full range | start_full | 602.48 MHz | - | - | 602.49 MHz | 600 to 606 MHz |
 | frequency, economy | start_econ | 602.06 MHz | 601.87 MHz | 602.06 MHz | 602.05 MHz | 600 to 606 MHz |
 | XI amplitude (peak), full range | start_full | 38.0 mV | - | - | 33.4 mV | at least 20 mV to count |
@@ -105,10 +105,10 @@ at ss_cold its amplitude rings with a period near 0.6 us after any disturbance. 
 open problem of the design (the loop analysis note and the failure notes). Both drawn blocks pass
 DRC with zero errors and LVS. The planted faults are caught: the two circuit slips in the
 preamplifier fail loop_gain_mismatch, the stage 3 load slip fails model_amplitude and the dropped
-Via2 in the amplifier fails lvs. The CI run of commit afb22e4 took 798 s of wall time on 8 cores
-with the machine to itself, within the 15 minute budget: 484 s for the macro's rows, 167 s for its
-planted faults and 147 s for the rest (the Python packages, pytest, the layouts and their
-extraction, and the two drawn-block configurations). The model testbench took 1.9 to 3.5 CPU
+Via2 in the amplifier fails lvs. The CI run of commit 694ffa1 took 806 s of wall time on 8 cores
+with the machine to itself, within the 15 minute budget: 466 s for the macro's rows, 189 s for its
+planted faults and 151 s for the rest (the Python packages, pytest, the layouts and their
+extraction, and the two drawn-block configurations). The model testbench took 1.5 to 2.8 CPU
 minutes a corner, where it took 12 before (the failure notes, "Model testbench over the CI
 budget").
 
