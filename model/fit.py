@@ -142,7 +142,8 @@ def ngspice_halting(folder, name, text, step, stops, settled):
             send(["resume"])
         process.stdin.write("quit\n")
         process.stdin.close()
-        process.wait(timeout=60)
+        if process.wait(timeout=60) != 0:
+            raise FitError(f"{name}: ngspice failed (exit status {process.returncode}), see {log}")
     except subprocess.TimeoutExpired:
         raise FitError(f"{name}: ngspice did not quit, see {log}") from None
     finally:
@@ -448,10 +449,7 @@ def squarer_load(folder, vdd):
     """The squarer's input admittance at FREQ as a conductance and a capacitance on XI. The squarer's
     input is AC coupled, so the conductance sits behind a DC block."""
     deck = f"""squarer input admittance
-.include {os.environ["SIGNOFF_HEADER"]}
-.include {os.environ["SIGNOFF_NETLIST"]}
-VSUP vdd 0 dc {vdd}
-VXI xi 0 dc {vdd / 2} ac 1
+{transistor_supply(vdd, 0.0)}VXI xi 0 dc {vdd / 2} ac 1
 {SQUARER}
 .control
 set num_threads=1
