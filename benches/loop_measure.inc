@@ -8,12 +8,15 @@ set wr_vecnames
 wrdata loop.txt gain phase_deg
 
 * FIGURES
-* gain_db stands only beside a rising crossing below 0 dB, since otherwise the mode cannot grow.
+* gain_db stands beside a rising crossing below 0 dB, or beside none in the sweep, since a mode whose
+* rising crossing is at 0 dB or above cannot grow.
 if found_rise = 1
   echo "rise_db = $&rise_db"
+else
+  echo "rise_db absent: no rising crossing in 595 to 612 MHz"
 end
-if found_fall = 1 & found_rise = 1
-  if rise_db < 0
+if found_fall = 1
+  if found_rise = 0 | rise_db < 0
     let freq_mhz = fall_hz/1e6
     echo "gain_db = $&fall_db"
     echo "freq_mhz = $&freq_mhz"
@@ -21,5 +24,5 @@ if found_fall = 1 & found_rise = 1
     echo "no growth: the rising crossing is above 0 dB"
   end
 else
-  echo "no growth: a zero-phase crossing is missing"
+  echo "no growth: the falling crossing is missing"
 end

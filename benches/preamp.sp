@@ -19,7 +19,9 @@ CPORT xo 0 0.206p
 VXO xos 0 dc 0 ac 0
 CXO xos xom 1e-18
 VXM xom xo 0
-xmacro xi xo clk iref range vdd 0 sculpin
+* XN returns to XI through VXN, which reads the neutralizer's current into an AC-grounded XI.
+VXN xnm xi 0
+xmacro xi xo xnm clk iref range vdd 0 sculpin
 CCLK clk 0 20f
 
 .control
@@ -108,6 +110,34 @@ while pass < 2
   echo "gxo_ms_$name = $&gxo_ms"
   echo "rxo_kohm_$name = $&rxo_kohm"
   echo "cxo_ff_$name = $&cxo_ff"
+
+* NEUTRALIZER
+* k is the neutralizer's current into XN over the current that Cf carries from XO, so k = 1 would
+* cancel Cf. The largest k up to 2 GHz, above the ring mode, is read with Cf 20% low as well.
+  foreach figure an_603 lagn_deg k_603 k_max
+    let $figure = -1
+  end
+  ac dec 100 1meg 2g
+  let an = -v(xmacro.xamp.dn)/v(xo)
+  let kn = -i(vxn)/j(2*pi*frequency*24.9f*v(xo))
+  let an_mag = mag(an)
+  let lagn = -180/pi*ph(kn)
+  let kn_mag = mag(kn)
+  meas ac an_603 find an_mag at=603meg
+  meas ac lagn_deg find lagn at=603meg
+  meas ac k_603 find kn_mag at=603meg
+  meas ac k_max max kn_mag
+  let k_max_cf_low = k_max/0.8
+  if an_603 > 0
+    echo "an_603_$name = $&an_603"
+  end
+  if k_603 > 0
+    echo "lagn_deg_$name = $&lagn_deg"
+    echo "k_603_$name = $&k_603"
+  end
+  if k_max > 0
+    echo "k_max_cf_low_$name = $&k_max_cf_low"
+  end
   let pass = pass + 1
 end
 .endc

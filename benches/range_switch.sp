@@ -16,13 +16,13 @@ VRANGE range_src 0 dc {vdd} pwl(0 0 100n {vdd} {t_economy} {vdd} {t_economy + 1e
 RRANGE range_src range 1k
 
 * RESONATOR AND TIAN PROBE
-* Both probe sources are zero, as in the start-up benches.
+* Both probe sources are zero, as in the start-up benches. XN is tied to port 1, as in the rig.
 xres p1 xo 0 saw_resonator rx={rx}
 vprobe xi p1 dc 0 ac 0
 iprobe 0 xi dc 0 ac 0
 
 * MACRO
-xmacro xi xo clk iref range vdd 0 sculpin
+xmacro xi xo p1 clk iref range vdd 0 sculpin
 CCLK clk 0 20f
 
 .control

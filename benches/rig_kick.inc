@@ -14,5 +14,5 @@ vprobe xi p1 dc 0 ac 0
 iprobe 0 xi dc 0 ac 0
 
 * MACRO
-xmacro xi xo clk iref range vdd 0 sculpin
+xmacro xi xo p1 clk iref range vdd 0 sculpin
 CCLK clk 0 20f

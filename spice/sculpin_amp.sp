@@ -1,4 +1,4 @@
-.subckt sculpin_amp XI XO VBP1 VBP2 VBP3 RANGE VDD VSS
+.subckt sculpin_amp XI XO XN VBP1 VBP2 VBP3 RANGE VDD VSS
 
 * STAGE 1
 * The lag pole at D1 sets A1 at 603 MHz as gm1 over the node admittance. RANGE takes MD1B and
@@ -10,7 +10,7 @@ XM1   D1  XI  VSS VSS sg13_lv_nmos w=32u l=0.13u ng=4   ; gm near 6 mS, moderate
 XMD1A D1  D1  VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1  ; economy diode
 XMD1B D1  D1  S1  VSS sg13_lv_nmos w=1.6u l=0.13u ng=1  ; added in the full range
 XCL1A D1  VSS cap_cmim w=1.6u l=1.6u                     ; lag capacitor, economy part
-XCL1B D1  S1  cap_cmim w=7.2u l=7.2u                     ; lag capacitor, full-range part, dominant pole
+XCL1B D1  S1  cap_cmim w=3.5u l=3.5u                     ; lag capacitor, full-range part, dominant pole
 XRZ1  S1  S1B VSS rppd w=1u l=4u                         ; about 1 kOhm, zero near 2 GHz trims the lag
 XSW1  S1B RANGE VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  ; Ron about 100 Ohm
 XP1   D1  VBP1 VDD VDD sg13_lv_pmos w=120u l=0.3u ng=30 ; 30 fingers of 4 um as the bias diodes, 0.63 mA
@@ -47,6 +47,19 @@ XM3   XO  G3  VSS VSS sg13_lv_nmos w=30u l=0.35u ng=4   ; gm near 6 mS, L for dr
 XP3   XO  VBP3 VDD VDD sg13_lv_pmos w=168u l=0.3u ng=42 ; 42 fingers of 4 um, 0.9 mA full, 0.45 mA economy
 XR3   XO  VDD G3  VSS sg13_lv_nmos w=0.3u l=2.5u        ; pseudo-resistor, the high AC-coupling corner
 XCXO  XO  VSS cap_cmim w=15u l=15u                       ; 0.34 pF, widens the window and speeds growth
+
+* FEEDTHROUGH NEUTRALIZER
+* An inverted copy of XO drives XCN into XN, which is tied to XI at the pad, so XCN cancels about
+* half of the resonator's Cf. The diode load makes the gain the width ratio of XMN to XMDN, flat
+* over corners and frequency. A gain higher below 603 MHz than at it would over-cancel Cf there.
+* The load hangs on VBP1, whose legs RANGE never switches, so the neutralizer is biased in both
+* ranges.
+XCCN  GN  XO  cap_cmim w=10u l=10u                         ; coupling, about 100 fF against GN
+XMN   DN  GN  VSS VSS sg13_lv_nmos w=3.75u l=0.13u ng=5    ; gain 2.5 over XMDN
+XMDN  DN  DN  VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2
+XPN   DN  VBP1 VDD VDD sg13_lv_pmos w=20u l=0.3u ng=5   ; 4 fingers of the stage 1 load, 84 uA
+XRF   DN  GN  VSS rppd w=0.5u l=50u                      ; about 40 kOhm, its Miller share sets a corner near 90 MHz
+XCN   DN  XN  cap_cmim w=2.3u l=2.3u                     ; k Cf over the gain, bottom plate on XN
 
 * BIAS DECOUPLING
 XCD1  VBP1 VDD cap_cmim w=36u l=36u
