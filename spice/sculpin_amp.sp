@@ -8,7 +8,7 @@
 * is a device in the simulation.
 XM1   D1  XI  VSS VSS sg13_lv_nmos w=32u l=0.13u ng=4   ; gm near 6 mS, moderate inversion
 XMD1A D1  D1  VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1  ; economy diode
-XMD1B D1  D1  S1  VSS sg13_lv_nmos w=1.6u l=0.13u ng=1  ; added in the full range
+XMD1B D1  D1  S1  VSS sg13_lv_nmos w=1.6u l=0.13u ng=1   ; added in the full range
 XCL1A D1  VSS cap_cmim w=1.6u l=1.6u                     ; lag capacitor, economy part
 XCL1B D1  S1  cap_cmim w=3.5u l=3.5u                     ; lag capacitor, full-range part, dominant pole
 XRZ1  S1  S1B VSS rppd w=1u l=4u                         ; about 1 kOhm, zero near 2 GHz trims the lag
@@ -34,7 +34,7 @@ XSC2  G2  VBP2 D2  VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * XMD2 alone sets the gain below the XRS2 corner near 20 MHz and holds the relaxation mode down.
 XM2   D2  G2  VSS VSS sg13_lv_nmos w=34u l=0.13u ng=4   ; gm near 6.5 mS
 XMD2  D2  D2  VSS VSS sg13_lv_nmos w=5.8u l=0.13u ng=1
-XRS2  D2  DS2 VSS rsil w=0.5u l=150u                    ; about 2.1 kOhm at 27 C
+XRS2  D2  DS2 VSS rsil w=0.5u l=190u                     ; about 2.1 kOhm at 27 C
 XCS2  DS2 VSS cap_cmim w=50u l=50u                       ; AC return of XRS2, 3.8 pF
 XP2   D2  VBP2 VDD VDD sg13_lv_pmos w=136u l=0.3u ng=34 ; 34 fingers of 4 um, 0.7 mA full, 0.47 mA economy
 XR2   D2  VDD G2  VSS sg13_lv_nmos w=0.15u l=11u        ; pseudo-resistor, G2 corner near 3 MHz
@@ -43,10 +43,10 @@ XSU2B G2  G2  D2  VSS sg13_lv_nmos w=0.3u l=0.5u
 XCC2  D2  G3  cap_cmim w=20u l=20u                       ; coupling to stage 3
 
 * STAGE 3
-XM3   XO  G3  VSS VSS sg13_lv_nmos w=30u l=0.35u ng=4   ; gm near 6 mS, L for drain resistance
+XM3   XO  G3  VSS VSS sg13_lv_nmos w=40u l=0.35u ng=5    ; gm near 6 mS, L for drain resistance
 XP3   XO  VBP3 VDD VDD sg13_lv_pmos w=168u l=0.3u ng=42 ; 42 fingers of 4 um, 0.9 mA full, 0.45 mA economy
 XR3   XO  VDD G3  VSS sg13_lv_nmos w=0.3u l=2.5u        ; pseudo-resistor, the high AC-coupling corner
-XCXO  XO  VSS cap_cmim w=15u l=15u                       ; 0.34 pF, widens the window and speeds growth
+XCXO  XO  VSS cap_cmim w=2u l=2u                         ; 0.34 pF, widens the window and speeds growth
 
 * FEEDTHROUGH NEUTRALIZER
 * An inverted copy of XO drives XCN into XN, which is tied to XI at the pad, so XCN cancels about
