@@ -15,9 +15,9 @@ ROWS = [
     ['XR1', 'XSU1A', 'XSU1B', 'XM1:1', 'XMD1A', 'XM1:2', 'XMD1B', 'XM1:1', 'XSW1', 'XRZ1', '|',
      'XR2', 'XSU2A', 'XSU2B', 'XM2', 'XMD2/2', 'XMD2/2', '|',
      'XR3', 'XM3', '|',
-     'XRF', 'XMN', 'XMDN'],
+     'XRN', 'XMN', 'XMDN', 'XRG'],
     ['XSC1', 'XP1', '|', 'XSC2', 'XP2', '|', 'XP3', '|', 'XPN'],
-    ['XCC1', 'XCL1B', 'XCL1A', '|', 'XCC2', '|', 'XCXO', '|', 'XCCN', 'XCN'],
+    ['XCC1', 'XCL1B', 'XCL1A', '|', 'XCC2', '|', '|', 'XCCN', 'XCN'],
     ['XRS2', 'XCS2'],
     ['XCD1', 'XCD2', 'XCD3'],
 ]

@@ -14,7 +14,7 @@ XCL1B D1  S1  cap_cmim w=3.5u l=3.5u                     ; lag capacitor, full-r
 XRZ1  S1  S1B VSS rppd w=1u l=4u                         ; about 1 kOhm, zero near 2 GHz trims the lag
 XSW1  S1B RANGE VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2  ; Ron about 100 Ohm
 XP1   D1  VBP1 VDD VDD sg13_lv_pmos w=120u l=0.3u ng=30 ; 30 fingers of 4 um as the bias diodes, 0.63 mA
-XR1   D1  VDD XI  VSS sg13_lv_nmos w=0.15u l=20u        ; pseudo-resistor, XI corner near 4 MHz
+XR1   D1  VDD XI  VSS sg13_lv_nmos w=0.15u l=4u         ; pseudo-resistor, short so XI settles by 0.5 us at ss_cold
 XCC1  D1  G2  cap_cmim w=20u l=20u                       ; coupling, 0.6 pF against the G2 Miller load
 
 * Diode pairs across XR1 and XR2 charge XI and G2 quickly from a railed power-up and stay off in
@@ -37,29 +37,34 @@ XMD2  D2  D2  VSS VSS sg13_lv_nmos w=5.8u l=0.13u ng=1
 XRS2  D2  DS2 VSS rsil w=0.5u l=190u                     ; about 2.1 kOhm at 27 C
 XCS2  DS2 VSS cap_cmim w=50u l=50u                       ; AC return of XRS2, 3.8 pF
 XP2   D2  VBP2 VDD VDD sg13_lv_pmos w=136u l=0.3u ng=34 ; 34 fingers of 4 um, 0.7 mA full, 0.47 mA economy
-XR2   D2  VDD G2  VSS sg13_lv_nmos w=0.15u l=11u        ; pseudo-resistor, G2 corner near 3 MHz
+XR2   D2  VDD G2  VSS sg13_lv_nmos w=0.15u l=2.5u       ; pseudo-resistor, see below
 XSU2A D2  D2  G2  VSS sg13_lv_nmos w=0.3u l=0.5u        ; same for G2
 XSU2B G2  G2  D2  VSS sg13_lv_nmos w=0.3u l=0.5u
 XCC2  D2  G3  cap_cmim w=20u l=20u                       ; coupling to stage 3
 
+* XR2 is short so that G2 recovers by 0.9 us at ss_cold from the step that D1 couples into it as
+* stage 1 settles. A short XR2 raises the G2 corner towards the relaxation mode, and the
+* neutralizer, flat down to its own corner, halves the Cf feedback that closes that mode.
+
 * STAGE 3
-XM3   XO  G3  VSS VSS sg13_lv_nmos w=40u l=0.35u ng=5    ; gm near 6 mS, L for drain resistance
+XM3   XO  G3  VSS VSS sg13_lv_nmos w=40u l=0.35u ng=5   ; gm near 6.8 mS, L for drain resistance
 XP3   XO  VBP3 VDD VDD sg13_lv_pmos w=168u l=0.3u ng=42 ; 42 fingers of 4 um, 0.9 mA full, 0.45 mA economy
 XR3   XO  VDD G3  VSS sg13_lv_nmos w=0.3u l=2.5u        ; pseudo-resistor, the high AC-coupling corner
-XCXO  XO  VSS cap_cmim w=2u l=2u                         ; 0.34 pF, widens the window and speeds growth
 
 * FEEDTHROUGH NEUTRALIZER
 * An inverted copy of XO drives XCN into XN, which is tied to XI at the pad, so XCN cancels about
-* half of the resonator's Cf. The diode load makes the gain the width ratio of XMN to XMDN, flat
-* over corners and frequency. A gain higher below 603 MHz than at it would over-cancel Cf there.
-* The load hangs on VBP1, whose legs RANGE never switches, so the neutralizer is biased in both
-* ranges.
-XCCN  GN  XO  cap_cmim w=10u l=10u                         ; coupling, about 100 fF against GN
-XMN   DN  GN  VSS VSS sg13_lv_nmos w=3.75u l=0.13u ng=5    ; gain 2.5 over XMDN
-XMDN  DN  DN  VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2
-XPN   DN  VBP1 VDD VDD sg13_lv_pmos w=20u l=0.3u ng=5   ; 4 fingers of the stage 1 load, 84 uA
-XRF   DN  GN  VSS rppd w=0.5u l=50u                      ; about 40 kOhm, its Miller share sets a corner near 90 MHz
-XCN   DN  XN  cap_cmim w=2.3u l=2.3u                     ; k Cf over the gain, bottom plate on XN
+* half of the resonator's Cf. The diode load makes the gain near the width ratio of XMN to XMDN,
+* held over corners, and the gain is flat from the XRN corner up, since more gain below 603 MHz
+* than at it would over-cancel Cf there. XRG and the gate capacitance of XMDN make the load rise
+* above 1 GHz, which offsets the DN pole and keeps the lag near 12 degrees. The load hangs on
+* VBP1, whose legs RANGE never switches, so the neutralizer stays biased in both ranges.
+XCCN  GN  XO  cap_cmim w=10u l=10u                       ; coupling, 0.15 pF against about 20 fF at GN
+XMN   DN  GN  VSS VSS sg13_lv_nmos w=3.75u l=0.13u ng=5 ; 1.5 times XMDN, a gain near 1
+XMDN  DN  DG  VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2  ; wide diode, its conductance sets the DN pole
+XRG   DN  DG  VSS rppd w=0.5u l=18u                      ; about 9 kOhm, the load's zero
+XPN   DN  VBP1 VDD VDD sg13_lv_pmos w=20u l=0.3u ng=5   ; 5 fingers of the stage 1 load, 94 uA
+XRN   DN  VDD GN  VSS sg13_lv_nmos w=0.15u l=8u         ; pseudo-resistor, coupling corner below 1 MHz
+XCN   DN  XN  cap_cmim w=2.65u l=2.65u                   ; k Cf over the gain, bottom plate on XN
 
 * BIAS DECOUPLING
 XCD1  VBP1 VDD cap_cmim w=36u l=36u

@@ -57,9 +57,9 @@ XM2C  N2C  VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1
 
 * LEGS TO VBP3
 XC3A  VBP3 IREF N3A VSS sg13_lv_nmos w=10u l=0.5u ng=1
-XM3A  N3A  VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1
+XM3A  N3A  VGN  VSS VSS sg13_lv_nmos w=5.4u l=1u ng=1      ; economy leg, 10% under a unit
 XC3B  VBP3 VCS  N3B VSS sg13_lv_nmos w=10u l=0.5u ng=1      ; range leg, cascode gate switched
-XM3B  N3B  VGN  VSS VSS sg13_lv_nmos w=6u l=1u ng=1
+XM3B  N3B  VGN  VSS VSS sg13_lv_nmos w=6.6u l=1u ng=1      ; 10% over, so the full range keeps two units
 
 * RANGE SWITCH
 * The pass device is a PMOS alone. It carries no DC current, so VCS still settles to the full
