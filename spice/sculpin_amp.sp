@@ -58,7 +58,7 @@ XR3   XO  VDD G3  VSS sg13_lv_nmos w=0.3u l=2.5u        ; pseudo-resistor, the h
 * than at it would over-cancel Cf there. XRG and the gate capacitance of XMDN make the load rise
 * above 1 GHz, which offsets the DN pole and keeps the lag near 12 degrees. The load hangs on
 * VBP1, whose legs RANGE never switches, so the neutralizer stays biased in both ranges.
-XCCN  GN  XO  cap_cmim w=10u l=10u                       ; coupling, 0.15 pF against about 20 fF at GN
+XCCN  GN  XO  cap_cmim w=10u l=10u                       ; coupling, 0.15 pF against the gate of XMN
 XMN   DN  GN  VSS VSS sg13_lv_nmos w=3.75u l=0.13u ng=5 ; 1.5 times XMDN, a gain near 1
 XMDN  DN  DG  VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2  ; wide diode, its conductance sets the DN pole
 XRG   DN  DG  VSS rppd w=0.5u l=18u                      ; about 9 kOhm, the load's zero
