@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/sculpin.toml
 
-.PHONY: start test pytest signoff loop window loop-corners preamp econ-rx9k blocks
+.PHONY: start test pytest signoff loop window neutralizer-window loop-corners preamp econ-rx9k blocks
 
 # typical start-up transient, full range
 start: pex
@@ -26,6 +26,15 @@ loop: pex
 # the linear window of the loop analysis note
 window:
 	$(PYTHON) doc/loop_window.py
+
+# the neutralizer's linear window from the preamp testbench at the four and the crossing corners,
+# beside the loop testbenches, and the table even when signoff sim reports a missed row
+neutralizer-window: pex
+	-signoff sim $(CONFIG) preamp loop_full loop_econ stability --corner $(CORNERS) --samples 0 -j $(CORES) \
+		--out $(SWEEP)_window
+	-signoff sim corners/crossings.toml preamp loop_full loop_econ stability --corner $(CROSSINGS) \
+		--samples 0 -j $(CORES) --out $(SWEEP)_window_crossings
+	$(PYTHON) doc/neutralizer_window.py $(SWEEP)_window $(SWEEP)_window_crossings
 
 # preamplifier and loop figures of the full range over corners, with what-if references
 loop-corners: pex
@@ -54,7 +63,7 @@ SEEDS ?= 4
 CROSSINGS = ss_cold_high,ff_hot_low,ss_hot_bcs,ff_cold_wcs
 CORNERS = tt,ss_cold,ss_hot,ff_cold
 
-.PHONY: mismatch-300 duty-mismatch crossings range-switch
+.PHONY: mismatch-300 duty-mismatch crossings range-switch no-resonator resonator-spread
 
 # full-range loop gain over 300 mismatch seeds at ss_cold
 mismatch-300: pex
@@ -72,6 +81,23 @@ crossings: pex
 # RANGE toggled while running, at tt and ss_hot side by side
 range-switch: pex
 	signoff sim $(CONFIG) range_switch --corner tt,ss_hot -j $(CORES) --out $(SWEEP)_range_switch
+
+# the macro with the resonator removed, XN tied to XI and 0.1 pF on each port, both ranges at the
+# four corners
+no-resonator: pex
+	signoff sim $(CONFIG) no_resonator --corner $(CORNERS) --at full_range=1,0 --samples 0 -j $(CORES) \
+		--out $(SWEEP)_no_resonator
+	$(PYTHON) -m sculpin.figures $(SWEEP)_no_resonator --corners $(CORNERS) no_resonator.oscillates \
+		no_resonator.xi_amp_mv no_resonator.xi_freq_mhz no_resonator.clk_edges no_resonator.clk_freq_mhz \
+		no_resonator.idd_ma
+
+# both loop testbenches with the resonator's Cf and port capacitances 10% low and high at the four
+# corners, and the table even when signoff sim reports a missed row
+resonator-spread: pex
+	-signoff sim $(CONFIG) loop_full loop_econ --corner $(CORNERS) --at cf_scale=0.9,1.1 --at port_scale=0.9,1.1 \
+		--samples 0 -j $(CORES) --out $(SWEEP)_resonator_spread
+	$(PYTHON) -m sculpin.figures $(SWEEP)_resonator_spread --corners $(CORNERS) loop_full.gain_db \
+		loop_full.rise_db loop_econ.gain_db loop_econ.rise_db
 
 # MODEL SWEEPS
 # Each corner fits the model as the model testbench does, then sweeps the model alone.

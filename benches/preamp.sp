@@ -99,6 +99,15 @@ while pass < 2
   echo "y21_deg_$name = $&y21_deg"
   echo "gm3_ms_$name = $&gm3_ms"
 
+* XI ADMITTANCE
+* The current through VXN is taken out, so the figures are the macro's own at XI without XN's
+* capacitor, which the loop analysis adds from k.
+  let yxi = (i(vxn) - i(vdrive))/v(xi)
+  let gxi_ms = real(yxi)*1e3
+  let cxi_ff = imag(yxi)/omega*1e15
+  echo "gxi_ms_$name = $&gxi_ms"
+  echo "cxi_ff_$name = $&cxi_ff"
+
 * XO ADMITTANCE WITH XI AT AC GROUND
   alter vdrive ac=0
   alter vxo ac=1

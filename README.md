@@ -138,16 +138,21 @@ amplitude, duty cycle, supply current and CLK edges while XI is at rest):
 
     make start
 
-Tests (pytest on the measurement package, the finger folding and the model testbench's record
-handling, then `signoff run` on every configuration in `signoff/`):
+Tests (pytest on the measurement package, the finger folding, the model testbench's record
+handling and the neutralizer fit of the loop estimate, then `signoff run` on every configuration
+in `signoff/`):
 
     make test
 
 `.ci/run` installs what CI needs, runs `make test`, prints the pending list and the wall time.
 The recorded sweeps are make targets outside CI: `loop-corners`, `mismatch-300`, `duty-mismatch`,
 `crossings`, `range-switch`, `econ-rx9k` and `blocks`, whose results are in the review table, and
-`model-rx` and `model-supply` on the model, whose results are in the model note. `make datasheet
-RUN="..."` writes the datasheet's table and curves from a sign-off build.
+`model-rx` and `model-supply` on the model, whose results are in the model note. `no-resonator`
+(the macro with the resonator removed and XN tied to XI) and `resonator-spread` (both loop
+testbenches with the resonator's Cf and port capacitances 10% low and high) print a table of their
+runs. `make neutralizer-window` prints the linear estimate of the loop with the neutralizer beside
+the loop and stability testbenches. `make datasheet RUN="..."` writes the datasheet's table and
+curves from a sign-off build.
 
 ## Layout
 
@@ -157,7 +162,7 @@ RUN="..."` writes the datasheet's table and curves from a sign-off build.
 | layout/ | KLayout scripts that draw the amplifier and the mirror from the netlists, and the PNG script |
 | benches/ | testbenches, the resonator model and its variant with a start burst, the Tian probe rig |
 | model/ | Verilog-A model of the amplifier and the script that fits it and compares it with the transistors |
-| sculpin/ | measurement package called by the start-up, pushing and RANGE-switch testbenches |
+| sculpin/ | measurement package called by the start-up, pushing, RANGE-switch and no-resonator testbenches, and the table of a sweep's figures |
 | tests/ | pytest cases, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the macro's configuration, one for each drawn block, the locked limits copies, the pending list |
 | corners/ | the crossing corners, outside sign-off |
