@@ -31,10 +31,10 @@ XSC2  G2  VBP2 D2  VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * STAGE 2
 * XRS2 makes most of the D2 load at 603 MHz. Silicided poly rises by 3100 ppm/K and is high at
 * the slow corners, so A2 rises with temperature and at ss, where the transconductances fall.
-* XMD2 alone sets the gain below the XRS2 corner near 20 MHz and holds the relaxation mode down.
+* XMD2 alone sets the gain below the XRS2 corner near 12 MHz and holds the relaxation mode down.
 XM2   D2  G2  VSS VSS sg13_lv_nmos w=34u l=0.13u ng=4   ; gm near 6.5 mS
 XMD2  D2  D2  VSS VSS sg13_lv_nmos w=5.8u l=0.13u ng=1
-XRS2  D2  DS2 VSS rsil w=0.5u l=190u                     ; about 2.1 kOhm at 27 C
+XRS2  D2  DS2 VSS rsil w=0.5u l=240u                     ; about 3.4 kOhm at 27 C
 XCS2  DS2 VSS cap_cmim w=50u l=50u                       ; AC return of XRS2, 3.8 pF
 XP2   D2  VBP2 VDD VDD sg13_lv_pmos w=136u l=0.3u ng=34 ; 34 fingers of 4 um, 0.7 mA full, 0.47 mA economy
 XR2   D2  VDD G2  VSS sg13_lv_nmos w=0.15u l=2.5u       ; pseudo-resistor, see below
