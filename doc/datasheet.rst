@@ -18,6 +18,7 @@ VDD     supply         1.08 to 1.32 V       every block
 VSS     supply         0 V                  every block, substrate ties
 XI      analog         about 0.55 V         resonator port 1, amplifier input, squarer input
 XO      analog         about 0.53 V         resonator port 2, amplifier output
+XN      analog         as XI                feedthrough neutralizer's capacitor, tied to XI at the pad
 IREF    current in     50 uA into the pin   reference, sunk to VSS by an NMOS diode
 RANGE   digital in     CMOS                 high selects the full range, low the economy range
 CLK     digital out    CMOS                 clock, 20 fF load
@@ -46,6 +47,16 @@ Use
 - Connect the resonator between XI and XO with nothing else on either pin. A resistor or a
   large capacitor at XO moves the loop out of its window, and every path from XO back to XI
   outside the resonator must be avoided.
+- Tie XN to XI at the pad with a short wire that runs clear of XO. XN carries a current that
+  cancels about half of the resonator's feedthrough Cf, which widens the window in which the
+  resonator mode grows. Left open, XN cancels nothing, and the full range, centred in the wide
+  window, then has its rising crossing above 0 dB (+6.4 dB at tt and +4.3 dB at ss_cold in single
+  loop_full runs with XN open, netlists of commit dd6724a), so it does not start. A wire from XN
+  that couples to XO adds to Cf instead.
+- The macro needs the resonator to hold it. With the resonator removed and XN tied to XI, the
+  loop through the neutralizer oscillates by itself far below 603 MHz (No resonator, below), and
+  CLK toggles. A broken resonator connection therefore gives a clock at a wrong frequency, not a
+  quiet CLK.
 - Feed IREF from the chip's 50 uA reference. The stage currents are copies of it plus a share
   made inside the macro that rises with temperature, so a reference that itself rises with
   temperature raises the stage currents more than designed.

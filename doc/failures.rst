@@ -388,3 +388,50 @@ range at ss_cold. The records now carry 11 digits (commit 009f14e). In the CI ru
 at 1.92 us; the other turns to growth moved by up to 0.02 us, and every other figure of the
 start-up and pushing records agreed with the CI run of commit afb22e4 to the digits that the
 README prints.
+
+Window of the neutralizer build
+-------------------------------
+
+The neutralizer went in at commit 6caf0a6. Its first cut had a diode-loaded gain of about 1.5 and
+a lag of 22 to 27 degrees drawn, and loop_full read only 2.2 to 3.0 dB at the four corners, with
+gaps of 16.5 to 23.8 dB (signoff sim of the extracted core, 2026-12-25). The window had widened as
+planned, but G0 sat at its lower edge. Three attempts followed, each drawn, extracted and run with
+signoff sim at the four corners on 2026-12-25.
+
+- Attempt 1 (commit c08ad63). A 26 kOhm rppd from DN to GN set the neutralizer's coupling corner
+  near 80 MHz, whose lead took its lag to 15 to 19 degrees. The XO capacitor went (loop_full rose
+  by 4.5 dB at tt), stage 3 was widened to 40 um and the stage 2 silicided load lengthened to
+  190 um. loop_full read 7.1 to 7.9 dB at tt, ss_hot and ff_cold with rise_db -8.5 dB or less, and
+  stability 8.2 to 8.8 dB.
+  start_full at ss_cold started at 3.01 us and turned to growth at 1.40 us, because G2 was
+  dragged down through XCC1 as D1 settled and recovered only through the long XR2. With XR2
+  shortened to 4 um and XR1 to 10 um, stability fell to 3.6 to 5.5 dB at a relaxation mode near 5 MHz. The
+  neutralizer's high-pass left the whole of Cf in that loop.
+- Attempt 2 (commit 216c8eb). The neutralizer was made flat from a pseudo-resistor corner below
+  1 MHz, so it also halves the feedthrough that closes the relaxation mode, with a wider diode (a
+  gain near 1.05) and a 9 kOhm rppd in its gate for the lead. Its lag is 11 to 14 degrees and k is
+  0.42 to 0.52. XR1 went to 4 um and XR2 to 2.5 um, and stability read 9.6 to 11.8 dB. loop_full
+  read 8.30, 8.59, 8.29 and 7.07 dB at tt, ss_cold, ss_hot and ff_cold, and 7.14 to 7.98 dB at
+  the crossing corners. start_full started at 1.29, 1.27 and 1.96 us at tt, ss_hot and ff_cold,
+  and at 1.53 us at ss_cold, where it turned to growth at 0.54 us (a single ngspice run of the
+  start_full deck at ss_cold with the extracted amplifier).
+- Attempt 3 (commit dd6724a). The stage 2 silicided load went to 240 um to raise A2 where rsil is
+  low (cold and bcs). loop_full read 8.58, 8.83, 8.49 and 7.49 dB, and 7.46 to 8.24 dB at the
+  crossing corners, with the same gaps.
+
+The full range meets its 6 dB limit with 1.5 dB to spare at every corner, but it stays under the
+plan's 8 dB at ff_cold, ff_hot_low and ff_cold_wcs, and the gap at ff_hot_low is 12.9 dB against
+14 dB (pending list). The plan's estimate of 19.4 dB assumed k = 0.5 and one lag at every corner.
+At the fast corners the MIM capacitors are 10% low, so k is 0.42, the preamplifier lags least (64
+to 74 degrees against 81 to 85 at the slow cold corners), and rsil is lowest at cold and bcs, so
+Y21 is 56 to 58 mS against 65 to 68 mS. The same estimate with those figures gives 12.9 to 14.8 dB
+there, as the testbenches read.
+
+Neutralizer lag from the drawn DN node
+--------------------------------------
+
+The first cut of the neutralizer lagged 13 degrees at tt and 18 at ss_cold on the schematic, but
+21.6 and 26.5 degrees drawn. The channel router gave DN about 7 to 12 fF to ground and 3 to 4 fF
+to GN, which roughly doubled the node's capacitance. A wider diode with a larger XCN lowers the
+part of the lag that the node's own capacitance sets, and the rppd in the diode's gate adds a zero
+above 1 GHz. The lag is 8 to 14 degrees drawn.

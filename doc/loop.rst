@@ -139,7 +139,8 @@ corner results are in the README.
 Corners of the drawn core
 -------------------------
 
-The first build held the stage currents at the fixed reference, and its full range moved by 6 dB
+This section describes the build before the feedthrough neutralizer (next section), whose window
+was 8.1 to 8.8 dB. The first build held the stage currents at the fixed reference, and its full range moved by 6 dB
 over the corners while the gap between the crossings is about 8.5 dB. `make loop-corners`
 (`doc/loop_corners.py`) runs the preamp and loop testbenches at the sign-off corners, at corners
 that move one parameter from tt, and at what-if corners where the bench reference is scaled with
@@ -225,6 +226,81 @@ first build), which narrows the gap to 8.1 to 8.8 dB and lowers the ring-mode ma
 towards the top of the window, and at 6.5 dB and -1.4 dB the full range did not settle within the
 4.5 us record (failure notes), so it is centred near 6.0 dB and -2.3 dB at tt, and ss_hot and
 ff_cold read under 6 dB.
+
+Window with the feedthrough neutralizer
+---------------------------------------
+
+The drawn core of commit da1bb32 held G0 within about 1 dB over the corners, but its window
+between the crossings was only 8.1 to 8.8 dB, and the one-frequency estimate gave at most 9.4 dB
+for any lag, port capacitance or XO load. The window is widened by cancelling part of the
+resonator's feedthrough. The neutralizer drives a capacitor XCN with an inverted copy of XO, and
+the product ties its end, the pin XN, to XI at the pad. The fraction of Cf that it cancels is
+
+    k = a XCN / Cf
+
+where a is the neutralizer's gain. In every testbench XN is tied to the resonator's port 1, on the
+resonator's side of the Tian probe, so the probe breaks the Cf path and the neutralizer's together
+and its readings track G0.
+
+`make neutralizer-window` runs the preamp, loop and stability testbenches at the four sign-off
+corners and the four crossing corners and prints a linear estimate beside them
+(`doc/neutralizer_window.py`). The amplifier is taken as the Y21 of the preamp testbench behind its
+two poles, XI and XO as their 603 MHz admittances, and the neutralizer as its measured k and lag.
+The estimate finds the range of G0 in which -Re Z at 603 MHz exceeds Rx, and the crossings of the
+loop gain. The figures below are from a run on 2026-12-25 with the netlists of commit dd6724a
+(`make neutralizer-window SWEEP=build/w2`):
+
+::
+
+    full range, Rx 8.95 kOhm
+    corner         Y21 mS   lag     k  lagn   window, mS    dB  gain_db  rise_db   loop_full gain / rise  margin_db
+    tt               65.3  74.3  0.47  11.2   24.7 to 192  17.8     8.45    -9.41           8.58 / -9.23       9.63
+    ss_cold          67.6  81.4  0.53  12.4   24.9 to 314  22.0     8.71   -13.36          8.83 / -13.16      11.83
+    ss_hot           65.3  74.7  0.53  10.0   24.9 to 272  20.7     8.38   -12.40          8.49 / -12.23      10.35
+    ff_cold          56.1  74.0  0.42  13.1   24.1 to 133  14.8     7.35    -7.57           7.49 / -7.39      10.32
+    ss_cold_high     59.7  84.5  0.52  14.2   23.5 to 315  22.5     8.14   -14.43          8.24 / -14.26      10.06
+    ff_hot_low       67.9  63.5  0.42   8.2   29.0 to 128  12.9     7.38    -5.60           7.46 / -5.35       9.51
+    ss_hot_bcs       66.2  68.8  0.42   9.3   26.2 to 136  14.3     8.04    -6.32           8.16 / -6.11       8.75
+    ff_cold_wcs      57.9  78.9  0.53  13.7   23.9 to 311  22.3     7.73   -14.60          7.84 / -14.44      11.75
+
+The estimate reads within 0.2 dB of loop_full at every corner. Economy reads 10.3 to 13.7 dB with
+no rising crossing in the band at most corners. The window is 14.8 to 22.0 dB at the four
+sign-off corners, but the crossing corner ff_hot_low keeps only 12.9 dB (pending list). There the
+MIM capacitors are 10% low, so k falls to 0.42, and the preamplifier lags least (63.5 degrees
+against 81 at ss_cold). Both lower the window's upper edge.
+
+The choice of k and lag:
+
+- k sits at 0.47 at tt. The MIM spread alone moves k by 10% either way against the bench's fixed
+  Cf, which leaves little of the band of 0.4 to 0.55, and the preamp testbench reads 0.42 to 0.53
+  over the eight corners. With Cf 20% low the largest k up to 2 GHz is 0.53 to 0.69 (limit 0.7).
+- The neutralizer's gain is held near 1.05 by the width ratio of XMN to its diode. A lower gain
+  with a larger XCN keeps the DN pole high, because the node's own capacitance counts less.
+- Its lag at 603 MHz is 8 to 14 degrees. On the schematic the diode-loaded stage lagged 13 to 18
+  degrees, and the drawn DN node (about 10 fF of wiring to ground and 3 fF to GN) took it to 22 to
+  27 degrees. A rppd in the diode's gate (XRG) makes the load rise above 1 GHz, which offsets the
+  DN pole.
+- The gain is flat from the XRN corner, below 1 MHz, to the ring mode. A high-pass near 80 MHz
+  gave the same lead (failure notes, "Window of the neutralizer build", attempt 1), but it left
+  the whole of Cf in the low-frequency loop, and the relaxation mode then held the stage 2
+  pseudo-resistor long.
+- The preamplifier's lag stays where it was, 63 to 85 degrees over the eight corners (lag1 49
+  degrees at tt against 50 before). Its first pole is set by the wiring, the PMOS load and the
+  stage 2 gate at D1 more than by the lag capacitor, and a pole raised by a larger diode would have
+  cost A1 as much as the window gains. The loop is re-centred by G0 instead. Removing the XO
+  capacitor (0.34 pF) raised loop_full by 4.5 dB at tt, stage 3 is wider and the stage 2 silicided
+  load longer.
+
+The ring mode near 1.4 to 1.5 GHz now has 12.6 to 17.5 dB of margin in the estimate, and the
+stability testbench's least margin, 8.8 to 11.8 dB, is the relaxation mode near 7 MHz (6.5 and
+7.1 MHz in the two ranges at tt, where the ring mode reads 13.2 and 14.6 dB). The
+resonator spread run (`make resonator-spread`) holds the full range at 6.3 dB or more with Cf and
+both port capacitances 10% low or high (design review, row E1).
+
+With the resonator removed the neutralizer closes a loop of its own, XI, the amplifier, XO,
+the neutralizer and XN back to XI. The estimate puts it at +8.8 to +19.2 dB near 120 to 220 MHz,
+so the macro alone oscillates. The no-resonator run (`make no-resonator`) records it, and the
+datasheet states it.
 
 Start-up at ss_cold
 -------------------
