@@ -73,6 +73,19 @@ crossings: pex
 range-switch: pex
 	signoff sim $(CONFIG) range_switch --corner tt,ss_hot -j $(CORES) --out $(SWEEP)_range_switch
 
+# AMPLITUDE AFTER A KICK
+.PHONY: kick kick-png
+KICKS ?= 0.6,0.05
+
+# the full range at ss_cold kicked above and below its final amplitude, one record each
+kick: pex
+	signoff sim $(CONFIG) kick_full --corner ss_cold --at kick=$(KICKS) --samples 0 -j $(CORES) --out $(SWEEP)_kick
+
+# doc/kick_ss_cold.png from the kick folder, named by RUN; needs matplotlib
+kick-png:
+	test -n "$(RUN)" || { echo 'name the run that made $(SWEEP)_kick, as RUN="make kick of <commit>"'; exit 1; }
+	$(PYTHON) doc/plots.py --kick $(SWEEP)_kick doc/kick_ss_cold.png --title "$(RUN)"
+
 # MODEL SWEEPS
 # Each corner fits the model as the model testbench does, then sweeps the model alone.
 .PHONY: model-rx model-supply amplitude-rx

@@ -40,6 +40,35 @@ def xi_envelope(wave, title, out, vdd):
     plt.close(figure)
 
 
+def kick_envelopes(folder, out, title, kick_end=149.4e-9):
+    """XI envelope of every kicked record under a make kick folder, with the 10% band of each."""
+    waves = sorted(Path(folder).glob("spec/kick_full/*/wave.txt"))
+    if not waves:
+        raise MeasureError(f"{folder}: no spec/kick_full/*/wave.txt")
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.4))
+    for wave in waves:
+        time, xi, _, _ = read_wave(wave)
+        grid, xi_grid = resample(time, xi, step=10e-12)
+        envelope_time, envelope_value = envelope(grid, xi_grid, PERIOD)
+        final = np.mean(envelope_value[envelope_time >= envelope_time[-1] - 0.5e-6])
+        label = wave.parent.name.replace("_kick_", ", kick ") + " V"
+        line, = axis.plot(envelope_time * 1e6, envelope_value * 1e3, lw=1, label=label)
+        axis.axhspan(0.9 * final * 1e3, 1.1 * final * 1e3, color=line.get_color(), alpha=0.12, lw=0)
+    axis.axvline(kick_end * 1e6, color="grey", lw=0.6, ls="--")
+    axis.axvline((kick_end + 1e-6) * 1e6, color="grey", lw=0.6, ls=":")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("XI envelope (mV)")
+    axis.set_xlim(0, None)
+    axis.set_ylim(bottom=0)
+    axis.grid(True, lw=0.4)
+    axis.legend(fontsize=8)
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 RANGES = (("loop_full", "start_full", "full range, Rx 8.95 kOhm"),
           ("loop_econ", "start_econ", "economy range, Rx 3 kOhm"))
@@ -179,6 +208,8 @@ def main():
                         help="first argument is a sign-off build folder, second the output folder")
     parser.add_argument("--amplitude-rx", action="store_true",
                         help="first argument is a make model-rx folder, second the PNG")
+    parser.add_argument("--kick", action="store_true",
+                        help="first argument is a make kick folder, second the PNG")
     parser.add_argument("source")
     parser.add_argument("out")
     args = parser.parse_args()
@@ -187,6 +218,8 @@ def main():
             datasheet(args.source, args.out)
         elif args.amplitude_rx:
             amplitude_rx(args.source, args.out, args.title)
+        elif args.kick:
+            kick_envelopes(args.source, args.out, args.title)
         elif args.vdd is None:
             parser.error("--vdd is needed for an envelope plot")
         else:
