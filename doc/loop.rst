@@ -244,3 +244,34 @@ reaches about 35 mV near 3.8 us with a small overshoot, so the last two 0.5 us m
 more than 2% and the record gives no start-up figure. The start-up would be near 3.7 us, over the 3
 us limit in any case. CLK stays low until about 3.7 us, when XI has passed the squarer's detector
 threshold, and shows no edge before.
+
+Amplitude after a kick
+----------------------
+
+The steady amplitude is set by the stages' compression. A large swing lowers the mean drain
+voltage of a self-biased stage, its pseudo-resistor carries that to the next gate, and the gain
+falls some time later, so the amplitude is held by a loop of its own. In the build before the
+neutralizer this loop rang at ss_cold with a period near 0.6 us (design review, E4), and the
+budget is now that the amplitude is within 10% of its final value 1 us after a kick at ss_cold.
+
+The kick_full testbench starts the full range at its operating point and drives a sine burst of 90
+cycles at 602.5 MHz in series with the motional arm (benches/kick.inc), which leaves XI above or
+below its final amplitude without a start-up. `python3 -m sculpin.kick` reads the XI envelope at
+the end of the burst (0.149 us), 1 us after it and over the last 0.5 us of the 2.5 us record, and
+gives settle_us, the time after the burst from which the envelope stays within 10% of its final
+value. The figures below are from `make kick` at commit fb848b5 on 2026-12-25, extracted core:
+
+=========  =================  ==================  ==========  ==========  =========
+burst (V)  end of burst (mV)  1 us after it (mV)  final (mV)  settle_pct  settle_us
+=========  =================  ==================  ==========  ==========  =========
+0.6        72.65              28.86               28.85       +0.04       0.17
+0.05       10.71              28.87               28.88       -0.06       0.22
+=========  =================  ==================  ==========  ==========  =========
+
+.. image:: kick_ss_cold.png
+
+Kicked above, the envelope falls through its final value once and undershoots inside the band
+near 0.47 us before it settles, and it is within 10% from 0.32 us on. Kicked below, it grows into the band by 0.37 us with a small
+overshoot. The last two 0.5 us means of either record agree within 0.001%, so the amplitude loop
+is well damped at ss_cold and the budget is met with no change to the circuit. The plot is made by
+`make kick-png` from the same folder.
