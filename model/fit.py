@@ -17,9 +17,10 @@ SOURCE = ROOT / "model" / "sculpin_amp.va"
 KICK = ROOT / "benches" / "kick.inc"
 
 RANGES = {"full": {"rx": 8.95e3, "high": True}, "econ": {"rx": 3.0e3, "high": False}}
-PARAMETERS = ("g0", "isat", "f1", "f2", "c1", "g1", "c2", "g2", "vxi", "vxo")
+PARAMETERS = ("g0", "isat", "f1", "f2", "c1", "g1", "c2", "g2", "vxi", "vxo", "a", "isatn", "fn", "cn")
 
 IREF = 50e-6
+GNODE = 1e-3  # S, the model's gnode, passed to it so that isatn keeps its meaning
 FREQ = 602.5e6  # Hz, near the loop's resonance, for the burst and the drive
 WIDE = 1.0  # F, an AC short that holds a node's DC where the preamp bench does the same
 
@@ -31,9 +32,18 @@ FIT_HIGH = 2e9
 
 # DRIVE STAIRCASE
 DRIVE_LEVELS = (0.010, 0.020, 0.030, 0.040, 0.055, 0.075, 0.100)  # V at XI, zero to peak
-DRIVE_STEP = 60e-9  # s; the G3 bias settles within about 40 ns of a step
+# The stage biases follow a step of the drive with a time constant near 150 ns at ss_cold. Read
+# 70 ns into a single step from the operating point, the compression at 20 mV there was 8 % short
+# of its value at 1 us, and at 30 mV in economy at tt 9 % over it, so each step lasts 0.3 us.
+DRIVE_STEP = 300e-9  # s
 DRIVE_RAMP = 3e-9
 DRIVE_CYCLES = 12  # read at the end of each step
+
+# NEUTRALIZER STAIRCASE
+# XO swings ten to twelve times XI in steady oscillation. The neutralizer's gate is coupled with a
+# corner near 90 MHz, and 30 ns steps read the same compression as 200 ns steps at ss_cold.
+NEUTRALIZER_LEVELS = (0.05, 0.10, 0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.50)  # V at XO, zero to peak
+NEUTRALIZER_STEP = 30e-9  # s
 
 # STAGE 3 SWEEP
 SWEEP_SPAN = 0.5  # V either side of the G3 bias
@@ -74,6 +84,10 @@ FIRST_KICK = 0.2  # V, resized from the calibration records
 # The amplitude keeps rising for about 0.1 us after the burst, and an overshoot sets off the
 # ringing, so the burst is sized to end at 0.7 of the amplitude that the calibration reaches.
 BURST_SHARE = 0.7
+
+# CALIBRATION
+CALIBRATIONS = 4  # most records of each range
+CALIBRATION_MATCH = 0.01  # target against the record's amplitude
 
 
 class FitError(Exception):
@@ -191,7 +205,8 @@ xbias iref range vbp1 vbp2 vbp3 vdd 0 sculpin_bias
 
 # SMALL SIGNAL
 # XI is driven through a large capacitor and XO is held at AC ground the same way, so both keep
-# their own bias, as in the preamp bench.
+# their own bias, as in the preamp bench. XN returns to XI through VXN, which reads the current
+# out of XN, so the XI admittance is taken without the neutralizer's capacitor.
 
 def small_signal(folder, name, vdd, level):
     deck = f"""{name} admittances at XI and XO
@@ -201,7 +216,8 @@ CDRIVE drive xi {WIDE}
 VXO xos 0 dc 0 ac 0
 CXO xos xom {WIDE}
 VXM xom xo 0
-xamp xi xo vbp1 vbp2 vbp3 range vdd 0 sculpin_amp
+VXN xn xi 0
+xamp xi xo xn vbp1 vbp2 vbp3 range vdd 0 sculpin_amp
 .control
 set num_threads=1
 op
@@ -213,23 +229,29 @@ echo "vxo = $&vxo"
 echo "vg3 = $&vg3"
 ac dec 100 {FIT_LOW} {FIT_HIGH}
 let y21 = i(vxm)/v(xi)
-let y11 = -i(vdrive)/v(xi)
+let y11 = (i(vxn) - i(vdrive))/v(xi)
+let ynn = -i(vxn)/v(xi)
 set wr_singlescale
 option numdgt=12
-wrdata {name}_y21.txt y21 y11
+wrdata {name}_y21.txt y21 y11 ynn
 alter vdrive ac=0
 alter vxo ac=1
 ac lin 1 {FREQ} {FREQ}
 let y22 = i(vxm)/v(xo)
 let g22 = real(y22)
 let b22 = imag(y22)
+let yn = i(vxn)/v(xo)
+let gn = real(yn)
+let bn = imag(yn)
 echo "g22 = $&g22"
 echo "b22 = $&b22"
+echo "gn = $&gn"
+echo "bn = $&bn"
 .endc
 .end
 """
     output = ngspice(folder, name, deck)
-    freq, y21_re, y21_im, y11_re, y11_im = columns(folder / f"{name}_y21.txt", 5)
+    freq, y21_re, y21_im, y11_re, y11_im, ynn_re, ynn_im = columns(folder / f"{name}_y21.txt", 7)
     return {
         "vxi": echoed(output, "vxi"),
         "vxo": echoed(output, "vxo"),
@@ -238,6 +260,8 @@ echo "b22 = $&b22"
         "y21": y21_re + 1j * y21_im,
         "y11": y11_re + 1j * y11_im,
         "y22": echoed(output, "g22") + 1j * echoed(output, "b22"),
+        "ynn": ynn_re + 1j * ynn_im,
+        "yn": echoed(output, "gn") + 1j * echoed(output, "bn"),
     }
 
 
@@ -281,7 +305,7 @@ def stage3_sweep(folder, name, vdd, level, vxo, vg3):
 CXI xi 0 1p
 VXO xo 0 dc {vxo}
 VG3 g3 0 dc {vg3}
-xamp xi xo vbp1 vbp2 vbp3 range vdd 0 g3 sculpin_amp_probe
+xamp xi xo xi vbp1 vbp2 vbp3 range vdd 0 g3 sculpin_amp_probe
 .control
 set num_threads=1
 dc VG3 {low} {high} 5m
@@ -306,50 +330,98 @@ def fit_stage3(deviation, current):
     return gm3, float(-current.min())
 
 
+# NEUTRALIZER
+
+def fit_neutralizer(transfer, cn):
+    """a, fn and the lag in degrees from the current out of XN per volt at XO at FREQ, XN and XI at
+    AC ground, where the model gives -j omega a cn / (1 + j tan(lag))."""
+    if cn <= 0:
+        raise FitError(f"the capacitance at XN is {cn * 1e15:.3g} fF")
+    path = transfer / (-2j * np.pi * FREQ)
+    lag = -np.angle(path)
+
+    # cn loads N too, so its share of the lag is taken out of the pole.
+    pole = np.tan(lag) - 2 * np.pi * FREQ * cn / GNODE
+    if not 0 < lag < np.pi / 2 or pole <= 0:
+        raise FitError(f"the neutralizer's lag at {FREQ / 1e6:g} MHz is {np.degrees(lag):.1f} deg, "
+                       "outside what its pole gives")
+    return abs(path) / np.cos(lag) / cn, FREQ / pole, float(np.degrees(lag))
+
+
+def fit_neutralizer_saturation(swings, ratio):
+    """XO amplitude scale of the neutralizer's tanh, fitted to its compression over the staircase."""
+    def residual(logs):
+        return tanh_ratio(swings / np.exp(logs[0])) - ratio
+
+    result = least_squares(residual, [np.log(np.median(swings))], bounds=(np.log(1e-2), np.log(1e2)))
+    if not result.success:
+        raise FitError(f"the neutralizer's saturation did not converge ({result.message})")
+    return float(np.exp(result.x[0]))
+
+
 # DESCRIBING FUNCTION
 
-def drive_staircase(folder, name, vdd, level):
-    """Fundamental sink current into XO per volt at XI, with XI driven at each level of the staircase."""
+def staircase(folder, name, vdd, level, title, levels, step, circuit, port, source):
+    """Fundamental current through the voltage source per volt at the driven port, at the end of
+    each step of a sine staircase at FREQ. The circuit couples node drive into the port."""
     points = ["0", "0"]
-    for index, amplitude in enumerate(DRIVE_LEVELS):
-        start = index * DRIVE_STEP
-        points += [f"{start + DRIVE_RAMP:.4g}", f"{amplitude:.4g}", f"{start + DRIVE_STEP:.4g}", f"{amplitude:.4g}"]
-    stop = len(DRIVE_LEVELS) * DRIVE_STEP
+    for index, amplitude in enumerate(levels):
+        start = index * step
+        points += [f"{start + DRIVE_RAMP:.4g}", f"{amplitude:.4g}", f"{start + step:.4g}", f"{amplitude:.4g}"]
+    stop = len(levels) * step
     drive = warped(FREQ, AMPLITUDE_STEP)  # the circuit sees FREQ
-    deck = f"""{name} large-signal transadmittance
+    deck = f"""{name} {title}
 {transistor_preamble(vdd, level)}
 BDRIVE drive 0 v = pwl(time, {", ".join(points)}) * sin(2 * pi * {drive:.9g} * time)
-CDRIVE drive xi {WIDE}
-* XO is held at AC ground by a small capacitor, so its DC level can follow the stage 3 current.
-VXM xo xom 0
-CXO xom 0 20p
-xamp xi xo vbp1 vbp2 vbp3 range vdd 0 sculpin_amp
+{circuit}
 .control
 set num_threads=1
-save v(xi) i(vxm)
+save v({port}) i({source})
 tran 10p {stop} 0 {AMPLITUDE_STEP}
-let sink = -i(vxm)
 set wr_singlescale
 option numdgt=12
-wrdata {name}.txt v(xi) sink
+wrdata {name}.txt v({port}) i({source})
 .endc
 .end
 """
     ngspice(folder, name, deck)
-    time, xi, sink = columns(folder / f"{name}.txt", 3)
-    check_samples(time, (xi, sink))
-    grid, xi, sink = resample(time, xi, sink, step=STEP / 4)
+    time, voltage, measured = columns(folder / f"{name}.txt", 3)
+    check_samples(time, (voltage, measured))
+    grid, voltage, measured = resample(time, voltage, measured, step=STEP / 4)
 
-    levels, admittances = [], []
-    for index in range(len(DRIVE_LEVELS)):
-        end = (index + 1) * DRIVE_STEP
+    amplitudes, admittances = [], []
+    for index in range(len(levels)):
+        end = (index + 1) * step
         last = (grid >= end - DRIVE_CYCLES / drive) & (grid < end)
         phasor = np.exp(-2j * np.pi * drive * grid[last])
-        v = 2 * np.mean((xi[last] - xi[last].mean()) * phasor)
-        i = 2 * np.mean((sink[last] - sink[last].mean()) * phasor)
-        levels.append(abs(v))
+        v = 2 * np.mean((voltage[last] - voltage[last].mean()) * phasor)
+        i = 2 * np.mean((measured[last] - measured[last].mean()) * phasor)
+        amplitudes.append(abs(v))
         admittances.append(i / v)
-    return np.array(levels), np.array(admittances)
+    return np.array(amplitudes), np.array(admittances)
+
+
+def drive_staircase(folder, name, vdd, level):
+    """Fundamental sink current into XO per volt at XI, with XI driven at each level of the staircase."""
+    circuit = f"""CDRIVE drive xi {WIDE}
+* XO is held at AC ground by a small capacitor, so its DC level can follow the stage 3 current.
+VXM xo xom 0
+CXO xom 0 20p
+xamp xi xo xi vbp1 vbp2 vbp3 range vdd 0 sculpin_amp"""
+    amplitudes, admittances = staircase(folder, name, vdd, level, "large-signal transadmittance",
+                                        DRIVE_LEVELS, DRIVE_STEP, circuit, "xi", "vxm")
+    return amplitudes, -admittances
+
+
+def neutralizer_staircase(folder, name, vdd, level):
+    """Fundamental current out of XN into an AC-grounded XI per volt at XO, with XO driven at each
+    level of the staircase."""
+    circuit = f"""CDRIVE drive xo {WIDE}
+CXI xi 0 {WIDE}
+VXN xn xi 0
+xamp xi xo xn vbp1 vbp2 vbp3 range vdd 0 sculpin_amp"""
+    return staircase(folder, name, vdd, level, "neutralizer transadmittance", NEUTRALIZER_LEVELS,
+                     NEUTRALIZER_STEP, circuit, "xo", "vxn")
 
 
 def tanh_ratio(x):
@@ -361,6 +433,7 @@ def tanh_ratio(x):
 
 
 # RECORDS
+# XN is tied to the resonator's port 1 as in the benches. The records have no probe, so that is XI.
 
 def warped(frequency, step):
     """Frequency at which trapezoidal integration at this step rings a resonance at `frequency`."""
@@ -432,14 +505,14 @@ def model_record(folder, name, vdd, level, rx, kick, values, **options):
     parameters = " ".join(f"{key}_{suffix}={value:.6g}" for suffix, fitted in values.items()
                           for key, value in fitted.items())
     circuit = f"""{transistor_supply(vdd, level)}
-.model amp sculpin_amp_model {parameters}
-namp xi xo range vdd 0 amp"""
+.model amp sculpin_amp_model {parameters} gnode={GNODE}
+namp xi xo xi range vdd 0 amp"""
     extra = f".control\npre_osdi {folder / 'sculpin_amp.osdi'}\n.endc\n"
     return record(folder, name, circuit, rx, kick, extra, **options)
 
 
 def transistor_record(folder, name, vdd, level, rx, kick, **options):
-    circuit = transistor_preamble(vdd, level) + "xamp xi xo vbp1 vbp2 vbp3 range vdd 0 sculpin_amp"
+    circuit = transistor_preamble(vdd, level) + "xamp xi xo xi vbp1 vbp2 vbp3 range vdd 0 sculpin_amp"
     return record(folder, name, circuit, rx, kick, **options)
 
 
@@ -479,15 +552,24 @@ def fit_range(folder, vdd, name, level):
     deviation, current = stage3_sweep(folder, f"stage3_{name}", vdd, level, blocks["vxo"], blocks["vg3"])
     gm3, isat_sweep = fit_stage3(deviation, current)
     levels, admittances = drive_staircase(folder, f"drive_{name}", vdd, level)
+    cn = blocks["ynn"][at].imag / omega
+    a, fn, lag = fit_neutralizer(blocks["yn"], cn)
+    swings, neutralizer = neutralizer_staircase(folder, f"neutralizer_{name}", vdd, level)
+    share = neutralizer / blocks["yn"]
+    vsatn = fit_neutralizer_saturation(swings, np.abs(share))
     parameters = {
         "g0": g0, "isat": isat_sweep, "f1": f1, "f2": f2,
         "c1": blocks["y11"][at].imag / omega, "g1": blocks["y11"][at].real,
         "c2": blocks["y22"].imag / (2 * np.pi * FREQ), "g2": blocks["y22"].real,
         "vxi": blocks["vxi"], "vxo": blocks["vxo"],
+        "a": a, "isatn": a * GNODE * vsatn, "fn": fn, "cn": cn,
     }
     small = np.interp(FREQ, blocks["freq"], np.abs(blocks["y21"]))
     extra = {"pole_fit_residual_pct": worst * 100, "gm3_ms": gm3 * 1e3, "cutoff_ma": isat_sweep * 1e3,
-             "y21_ms": small * 1e3}
+             "y21_ms": small * 1e3, "lagn_deg": lag, "vsatn_v": vsatn}
+    for swing, compression, tanh in zip(swings, share, tanh_ratio(swings / vsatn)):
+        print(f"# {name}: XO {swing * 1e3:6.1f} mV, neutralizer {abs(compression):.3f} of small signal "
+              f"(tanh {tanh:.3f}), phase {np.angle(compression, deg=True):+.1f} deg", file=sys.stderr)
     return parameters, extra, levels, np.abs(admittances) / small, np.angle(admittances / small, deg=True)
 
 
@@ -521,34 +603,44 @@ def fit_model(folder, vdd):
     # The calibration records load XI with the squarer's input admittance, which the linear loop
     # sees as it sees the squarer's transistors; each takes about a second where a record with the
     # squarer's transistors takes 10 to 16 s.
+    # The neutralizer's own saturation breaks the scaling, because a new amplitude changes how much
+    # of Cf it cancels and so the compression that the loop needs. The calibration is therefore
+    # repeated from the new isat until the record lands on its target.
     conductance, capacitance, lumped = squarer_load(folder, vdd)
     figures["squarer_g_us"] = conductance * 1e6
     figures["squarer_c_ff"] = capacitance * 1e15
     kicks = {}
     for name, setting in RANGES.items():
-        amplitude, kicked, frequency = model_record(folder, f"calibration_{name}", vdd, levels[name],
-                                                    setting["rx"], FIRST_KICK, values, load=lumped,
-                                                    step=AMPLITUDE_STEP, stops=STOPS)
         fitted = values[name]
-        gain = abs(two_poles(frequency, fitted["g0"], fitted["f1"], fitted["f2"]))
-        needed = tanh_ratio(gain * amplitude / fitted["isat"])[0]
         drive, ratio = staircase[name]
-        if not ratio.min() < needed < ratio.max():
-            raise FitError(f"{name}: the drive staircase reaches {ratio.min():.3f} to {ratio.max():.3f} of "
-                           f"the small-signal Y21, not the {needed:.3f} that the loop needs")
-        order = np.argsort(ratio)
-        target = float(np.interp(needed, ratio[order], drive[order]))
-        fitted["isat"] *= target / amplitude
+        for attempt in range(1, CALIBRATIONS + 1):
+            amplitude, kicked, frequency = model_record(folder, f"calibration_{name}_{attempt}", vdd,
+                                                        levels[name], setting["rx"], FIRST_KICK, values,
+                                                        load=lumped, step=AMPLITUDE_STEP, stops=STOPS)
+            gain = abs(two_poles(frequency, fitted["g0"], fitted["f1"], fitted["f2"]))
+            needed = tanh_ratio(gain * amplitude / fitted["isat"])[0]
+            if not ratio.min() < needed < ratio.max():
+                raise FitError(f"{name}: the drive staircase reaches {ratio.min():.3f} to {ratio.max():.3f} of "
+                               f"the small-signal Y21, not the {needed:.3f} that the loop needs")
+            order = np.argsort(ratio)
+            target = float(np.interp(needed, ratio[order], drive[order]))
+            fitted["isat"] *= target / amplitude
+            print(f"# {name}: calibration {attempt} at {amplitude * 1e3:.2f} mV, compression {needed:.3f}, "
+                  f"target {target * 1e3:.2f} mV", file=sys.stderr)
+            if abs(target / amplitude - 1) < CALIBRATION_MATCH:
+                break
         kicks[name] = BURST_SHARE * FIRST_KICK * target / kicked
         figures[f"compression_{name}"] = needed
+        figures[f"calibrations_{name}"] = attempt
 
     scale = {"g0": ("ms", 1e3), "isat": ("ma", 1e3), "f1": ("mhz", 1e-6), "f2": ("mhz", 1e-6),
              "c1": ("ff", 1e15), "g1": ("ms", 1e3), "c2": ("ff", 1e15), "g2": ("ms", 1e3),
-             "vxi": ("v", 1.0), "vxo": ("v", 1.0)}
+             "vxi": ("v", 1.0), "vxo": ("v", 1.0), "a": ("", 1.0), "isatn": ("ua", 1e6),
+             "fn": ("mhz", 1e-6), "cn": ("ff", 1e15)}
     for name, fitted in values.items():
         for key in PARAMETERS:
             unit, factor = scale[key]
-            figures[f"{key}_{unit}_{name}"] = fitted[key] * factor
+            figures["_".join(filter(None, (key, unit, name)))] = fitted[key] * factor
     return levels, values, kicks, figures
 
 

@@ -1,10 +1,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module sculpin_amp_model(XI, XO, RANGE, VDD, VSS);
-    inout XI, XO, RANGE, VDD, VSS;
-    electrical XI, XO, RANGE, VDD, VSS;
+module sculpin_amp_model(XI, XO, XN, RANGE, VDD, VSS);
+    inout XI, XO, XN, RANGE, VDD, VSS;
+    electrical XI, XO, XN, RANGE, VDD, VSS;
     electrical P1, P2;  // outputs of the preamplifier poles
+    electrical N;       // neutralizer output, the bottom of cn
 
     // FULL RANGE
     parameter real g0_full = 50e-3 from (0:inf);    // S, transconductance below the poles
@@ -17,6 +18,10 @@ module sculpin_amp_model(XI, XO, RANGE, VDD, VSS);
     parameter real g2_full = 0.8e-3;                // S at XO
     parameter real vxi_full = 0.55;                 // V, XI bias
     parameter real vxo_full = 0.53;                 // V, XO level
+    parameter real a_full = 1.4 from (0:inf);       // neutralizer gain, XO to N
+    parameter real isatn_full = 0.1e-3 from (0:inf); // A, neutralizer saturation into N
+    parameter real fn_full = 2.2e9 from (0:inf);    // Hz, neutralizer pole
+    parameter real cn_full = 8e-15 from [0:inf);    // F, N to XN
 
     // ECONOMY RANGE
     parameter real g0_econ = 50e-3 from (0:inf);
@@ -29,14 +34,18 @@ module sculpin_amp_model(XI, XO, RANGE, VDD, VSS);
     parameter real g2_econ = 0.8e-3;
     parameter real vxi_econ = 0.55;
     parameter real vxo_econ = 0.53;
+    parameter real a_econ = 1.4 from (0:inf);
+    parameter real isatn_econ = 0.1e-3 from (0:inf);
+    parameter real fn_econ = 2.2e9 from (0:inf);
+    parameter real cn_econ = 8e-15 from [0:inf);
 
     // COMMON
     parameter real rbias = 10e6 from (0:inf);       // Ohm, keeps a DC path at XI whatever g1 is
     parameter real vrange = 10e-3 from (0:inf);     // V, width of the RANGE blend
-    parameter real gnode = 1e-3 from (0:inf);       // S, scale of the pole nodes
+    parameter real gnode = 1e-3 from (0:inf);       // S, scale of the pole nodes and of N
 
-    real full, g0, isat, f1, f2, c1, g1, c2, g2, vxi, vxo;
-    real v;
+    real full, g0, isat, f1, f2, c1, g1, c2, g2, vxi, vxo, a, isatn, fn, cn;
+    real v, vo;
 
     analog begin
         // RANGE BLEND
@@ -51,6 +60,10 @@ module sculpin_amp_model(XI, XO, RANGE, VDD, VSS);
         g2 = full * g2_full + (1 - full) * g2_econ;
         vxi = full * vxi_full + (1 - full) * vxi_econ;
         vxo = full * vxo_full + (1 - full) * vxo_econ;
+        a = full * a_full + (1 - full) * a_econ;
+        isatn = full * isatn_full + (1 - full) * isatn_econ;
+        fn = full * fn_full + (1 - full) * fn_econ;
+        cn = full * cn_full + (1 - full) * cn_econ;
 
         // PREAMPLIFIER POLES
         v = V(XI, VSS) - vxi;
@@ -61,8 +74,15 @@ module sculpin_amp_model(XI, XO, RANGE, VDD, VSS);
         // A rising XI pulls current out of XO, so the amplifier inverts.
         I(XO, VSS) <+ isat * tanh(g0 * V(P2, VSS) / isat);
 
+        // FEEDTHROUGH NEUTRALIZER
+        // A rising XO pulls N down, so cn carries current out of XN against the resonator's Cf.
+        vo = V(XO, VSS) - vxo;
+        I(N, VSS) <+ gnode * V(N, VSS) + gnode / (`M_TWO_PI * fn) * ddt(V(N, VSS))
+                     + isatn * tanh(a * gnode * vo / isatn);
+        I(XN, N) <+ cn * ddt(V(XN, N));
+
         // PORT ADMITTANCES
         I(XI, VSS) <+ (g1 + 1 / rbias) * v + c1 * ddt(V(XI, VSS));
-        I(XO, VSS) <+ g2 * (V(XO, VSS) - vxo) + c2 * ddt(V(XO, VSS));
+        I(XO, VSS) <+ g2 * vo + c2 * ddt(V(XO, VSS));
     end
 endmodule
