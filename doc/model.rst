@@ -2,8 +2,8 @@ Behavioural model of the amplifier
 ==================================
 
 The Verilog-A model (`model/sculpin_amp.va`, module `sculpin_amp_model`) stands for the
-sustaining amplifier between XI and XO, so that system simulations of the oscillator can run
-without the transistors. It is continuous-time only and is compiled with OpenVAF. The mirror and
+sustaining amplifier between XI, XO and the neutralizer's pin XN, so that system simulations of
+the oscillator can run without the transistors. It is continuous-time only and is compiled with OpenVAF. The mirror and
 its reference are inside the model, and the squarer is not.
 
 Equations
@@ -17,6 +17,17 @@ RC nodes. Stage 3 then sinks
 into XO, where v2 is the output of the second pole, so a rising XI pulls XO down as in the
 transistors. XI sees c1 and g1 to its bias vxi, with rbias in parallel to keep a DC path whatever
 the sign of g1. XO sees c2 and g2 to its level vxo. The names follow the loop analysis note.
+
+The feedthrough neutralizer is a path of its own. The XO deviation vo = V(XO) - vxo drives the
+internal node N with
+
+    i(N) = isatn tanh(a gnode vo / isatn)
+
+against gnode and a capacitor that places a pole at fn, so N follows -a vo at small signal, and N
+drives XN through cn. A rising XO therefore pulls current out of XN, against the current that the
+resonator's Cf carries into port 1. Its tanh saturates on its own, so a larger swing cancels less
+of Cf, as the transistors do. XN must be tied to port 1, as in the benches and in every deck of
+the fit.
 
 Every range-dependent parameter has a full-range and an economy value (suffix `_full` and `_econ`).
 The model blends the two sets with 0.5 (1 + tanh((V(RANGE) - VDD/2) / vrange)), which is a
@@ -33,7 +44,11 @@ c2, g2      F, S    admittance at XO at 602.5 MHz, XI at AC ground
 vxi, vxo    V       DC levels of XI and XO
 rbias       Ohm     DC path at XI, 10 MOhm
 vrange      V       width of the RANGE blend, 10 mV
-gnode       S       conductance of the pole nodes, 1 mS
+a           1       neutralizer gain, XO to N
+isatn       A       saturation current of the neutralizer's tanh into gnode
+fn          Hz      neutralizer pole
+cn          F       capacitor from N to XN
+gnode       S       conductance of the pole nodes and of N, 1 mS
 ==========  ======  =====================================================
 
 Fit
@@ -49,8 +64,9 @@ their own bias through large capacitors, as in the preamp testbench.
 * A DC sweep of the G3 gate with XO held at its level gives gm3 and the current at which M3 cuts
   off. That current is the first isat.
 * A transient drives XI with a 602.5 MHz sine in steps from 10 to 100 mV, XO being held at AC
-  ground by 20 pF so that its DC level can follow the stage 3 current. The fundamental of the sink
-  current gives the large-signal transadmittance at each step.
+  ground by 20 pF so that its DC level can follow the stage 3 current. Each step lasts 0.3 us,
+  because the stage biases follow a step with a time constant near 150 ns at ss_cold. The
+  fundamental of the sink current gives the large-signal transadmittance at each step.
 * A model transient with the first isat settles where the describing function of the tanh has
   fallen to the compression that the linear loop needs. isat is then scaled so that the model
   reaches this compression at the XI amplitude where the driven transistors reach it. In this
@@ -69,6 +85,52 @@ follow.
 The drive holds XO at AC ground, but XO swings by about 0.34 V in steady oscillation at tt, nine
 times XI. Whatever XO's own swing does to stage 3 (the knee of M3 at the low peaks, the load
 transistor at the high peaks) is therefore outside the fit.
+
+Neutralizer path
+----------------
+
+Every deck of the fit ties XN to XI, which is port 1 there. In the small-signal runs XN returns to
+XI through a 0 V source that reads the current out of XN, so that c1 and g1 are taken without it.
+
+* With XI driven and XO at AC ground, the current into XN gives cn.
+* With XO driven and XI at AC ground, the current out of XN per volt at XO at 602.5 MHz is
+  -j omega a cn / (1 + j tan(lag)). Its size gives a cn, and fn is placed so that N, loaded by
+  gnode and cn, lags by the same angle.
+* A transient drives XO with a 602.5 MHz sine in steps from 50 to 500 mV, XI at AC ground, each
+  held 30 ns since the neutralizer's gate is coupled with a corner near 90 MHz (200 ns steps
+  read the same at ss_cold). isatn is the tanh whose describing function fits the fall of the
+  XN current's fundamental in least squares.
+
+In the runs below the fitted tanh stays within 4.1 % of the transistors from 150 to 400 mV on XO.
+The transistor records swing XO by 0.15 to 0.19 V in economy and 0.27 to 0.31 V in the full
+range at tt, ss_hot and ff_cold (the testbench's record decks of those runs, run again with
+ngspice with XO saved). Over that span the transistors' neutralizer lags by a further 5 to 13
+degrees, which the model does not follow. Its compression does matter: the full-range model
+record at ss_hot read 22.71 mV with isatn a hundred times larger, against 26.65 mV as fitted (the
+same deck run for 1.5 us). The amplitude therefore no longer scales with isat alone, so the
+calibration record is repeated from the new isat until it lands within 1 % of its target, which
+took one or two records a range.
+
+Single runs of `signoff sim signoff/sculpin.toml model --corner CORNER --samples 0` on commit
+1ef4977 (2026-12-25, drawn amplifier and mirror extracted with `make pex`) read, in mV:
+
+=======  ==========  ================  ==========  ================  =========  =========
+corner   full model  full transistors  econ model  econ transistors  error_pct  CPU (min)
+=======  ==========  ================  ==========  ================  =========  =========
+tt       26.88       27.62             28.67       30.50             6.01       3.2
+ss_cold  19.05       none              not run     not run           none       2.8
+ss_hot   26.62       24.72             29.22       31.89             8.38       3.6
+ff_cold  23.74       24.35             25.67       26.55             3.34       2.8
+=======  ==========  ================  ==========  ================  =========  =========
+
+At ss_cold the full-range transistor record still rang at 3 us, between 13.6 and 20.9 mV over
+its last 1.8 us with a period near 0.8 us, so its last two windows differed by 4.6 % and the
+testbench stopped without a figure (failure notes, "Amplitude that rings at ss_cold"). Its mean
+over the last 1.8 us is 17.26 mV, 10 % under the model. The planted stage 3 load slip still fails
+the row: on a copy of commit 1ef4977 with the patch applied and `make pex`, the testbench read
+36.83 % at ss_hot (full range 35.34 mV on the model, 25.83 mV on the transistors), and at ss_cold
+its transistor record did not settle either (-5.37 %). The CPU time at ss_cold is that of the
+whole command, since the testbench stopped before printing its own.
 
 Comparison with the transistors
 -------------------------------

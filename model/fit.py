@@ -40,8 +40,9 @@ DRIVE_RAMP = 3e-9
 DRIVE_CYCLES = 12  # read at the end of each step
 
 # NEUTRALIZER STAIRCASE
-# XO swings ten to twelve times XI in steady oscillation. The neutralizer's gate is coupled with a
-# corner near 90 MHz, and 30 ns steps read the same compression as 200 ns steps at ss_cold.
+# XO swings 0.15 to 0.2 V in economy and about 0.3 V in the full range in steady oscillation. The
+# neutralizer's gate is coupled with a corner near 90 MHz, and 30 ns steps read the same
+# compression as 200 ns steps at ss_cold.
 NEUTRALIZER_LEVELS = (0.05, 0.10, 0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.50)  # V at XO, zero to peak
 NEUTRALIZER_STEP = 30e-9  # s
 
