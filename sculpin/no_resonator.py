@@ -8,7 +8,7 @@ from sculpin.measure import (CLOCK_BAND, QUIET_LEVEL, STOP_TOLERANCE, MeasureErr
 
 WINDOW = 0.5e-6  # s, final window
 HYSTERESIS = 0.25  # of the XI amplitude, for counting its cycles
-MIN_CYCLES = 3  # in the final window, for a frequency
+MIN_CYCLES = 2  # in the final window, for a frequency; a 7 MHz relaxation mode gives about three
 
 
 def final_window(time, stop, window):
@@ -49,7 +49,9 @@ def no_resonator_figures(time, xi, clk, idd, stop, vdd, window=WINDOW, level=QUI
     problems = []
     figures = {"oscillates": 0, "xi_amp_mv": amplitude * 1e3}
     if amplitude > level:
-        rising, _ = crossings(span, ripple, 0.0, HYSTERESIS * amplitude)
+        # cycles are counted about the middle of the swing, which a train of short pulses needs
+        middle = 0.5 * float(ripple.max() + ripple.min())
+        rising, _ = crossings(span, ripple, middle, HYSTERESIS * amplitude)
         frequency = rate(rising)
         if frequency is None:
             problems.append(f"XI swings by {amplitude * 1e3:.3g} mV but completes fewer than {MIN_CYCLES} cycles "
@@ -75,7 +77,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m sculpin.no_resonator",
         description="Whether the macro oscillates with the resonator removed: XI amplitude about its trend over "
-                    "the final window (oscillates = 1 above the 1 mV quiet level, with at least three cycles), "
+                    "the final window (oscillates = 1 above the 1 mV quiet level, with at least two cycles), "
                     "its frequency, CLK edges and frequency, and the mean supply current, from a record written by "
                     "wrdata (time, v(xi), v(clk), i(vdd)).",
         epilog="A figure left out has its reason on stderr, with exit status 0. A record that cannot be read or "

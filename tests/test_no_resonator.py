@@ -35,6 +35,17 @@ def test_inner_loop_oscillation():
     assert figures["idd_ma"] == pytest.approx(2.4, rel=1e-6)
 
 
+def test_relaxation_pulses_are_an_oscillation():
+    # short pulses every 145 ns, as the economy range gave at ss_cold
+    def xi(t):
+        phase = np.mod(t, 145e-9)
+        return BIAS - 0.023 + 0.046 * (phase < 19e-9)
+    figures, problems = no_resonator_figures(*record(xi), STOP, VDD)
+    assert problems == []
+    assert figures["oscillates"] == 1
+    assert figures["xi_freq_mhz"] == pytest.approx(1e3 / 145, rel=0.02)
+
+
 def test_settling_bias_and_decayed_kick_are_quiet():
     def xi(t):
         drift = 0.03 * np.exp(-t / 1e-6)
@@ -53,7 +64,7 @@ def test_slow_swing_is_not_an_oscillation():
     figures, problems = no_resonator_figures(*record(lambda t: BIAS + 0.01 * np.sin(2 * np.pi * 2e6 * t)), STOP, VDD)
     assert figures["oscillates"] == 0
     assert "xi_freq_mhz" not in figures
-    assert problems and "fewer than 3 cycles" in problems[0]
+    assert problems and "fewer than 2 cycles" in problems[0]
 
 
 def test_short_record_is_refused():
