@@ -17,7 +17,7 @@ pin     direction      level                use
 VDD     supply         1.08 to 1.32 V       every block
 VSS     supply         0 V                  every block, substrate ties
 XI      analog         about 0.55 V         resonator port 1, amplifier input, squarer input
-XO      analog         about 0.53 V         resonator port 2, amplifier output
+XO      analog         about 0.49 V         resonator port 2, amplifier output
 XN      analog         as XI                feedthrough neutralizer's capacitor, tied to XI at the pad
 IREF    current in     50 uA into the pin   reference, sunk to VSS by an NMOS diode
 RANGE   digital in     CMOS                 high selects the full range, low the economy range

@@ -215,6 +215,85 @@ another run is named.
        the pending list with that reason.
      - drc of both drawn-block configurations, and the planted layout fault (a dropped Via2 under
        the capacitor bottom plates), which fails lvs.
+   * - E1
+     - The window, not the spread, failed the full range: gap 8.1 to 8.8 dB, 5.30 dB at ff_cold.
+     - critical
+     - A feedthrough neutralizer cancels about half of Cf (k 0.42 to 0.53), and the loop is
+       re-centred by G0 (XO capacitor removed, stage 3 wider, stage 2 silicided load longer). Full
+       range 7.46 to 8.83 dB and rise_db -5.35 dB or less at the four and the crossing corners,
+       gap 14.8 to 22.1 dB at the four corners (`make neutralizer-window`, netlists of commit
+       dd6724a). The plan's 8 dB and the 14 dB gap are
+       missed at the fast corners, where the MIM capacitors are low (pending list).
+     - loop_full and loop_econ at the four corners in CI, `make crossings`, `make
+       resonator-spread` (6.77 dB or more in all 16 cases), `make neutralizer-window`.
+   * - E2
+     - The neutralizer closes a loop inside the macro that a probe at port 1 cannot break.
+     - major
+     - XN is a pin, tied to XI at the pad and to port 1 in every bench (N1). With the resonator
+       removed the macro oscillates far below 603 MHz, which the datasheet states.
+     - `make no-resonator` (recorded below), stability at the four corners.
+   * - E3
+     - The full range turned to growth at 1.92 us at ss_cold.
+     - major
+     - XR1 and XR2 are 4 and 2.5 um long (20 and 11 um before). The neutralizer, flat down to
+       1 MHz, halves the feedthrough that closes the relaxation mode, which keeps 8.7 dB of margin
+       or more at the eight corners. growth_us reads 0.53 us at ss_cold.
+     - startup_full with growth_us at ss_cold in CI.
+   * - E4
+     - The full-range amplitude rang at ss_cold with a period near 0.6 us.
+     - major
+     - No change was needed after the re-centring: kicked above and below its final amplitude at
+       ss_cold, the envelope is within 0.06% of final 1 us after the kick and within 10% from
+       0.17 and 0.22 us.
+     - `make kick` (kick_full at ss_cold, recorded, plotted in the loop note), startup_full and
+       duty_full at ss_cold in CI.
+   * - E5
+     - The drawn core came from a netlist-driven placer and channel router.
+     - major
+     - Not yet. The neutralizer was added to the present script's rows only, in a fourth column
+       beside stage 3 with XCN at the outer edge, and nothing was spent on layout/draw.py. The
+       per-block scripts are the next step (pending list).
+     - drc, lvs and the extracted rows of both drawn blocks in CI.
+   * - E6
+     - Economy read 7.53 to 8.56 dB drawn, under its 9 dB.
+     - minor
+     - The neutralizer's window covers economy too. loop_econ reads 10.3 to 13.7 dB at the four and
+       the crossing corners.
+     - loop_econ at the four corners in CI, `make crossings`.
+   * - N1
+     - With XN tied to XI inside the macro the probe readings lose their meaning.
+     - critical
+     - XN is a separate pin of sculpin_amp and of the macro. spice/sculpin.sp does not tie it, and
+       every bench ties it to the resonator's port 1, on the resonator's side of the probe.
+     - loop_full, loop_econ and stability in CI (benches/rig.inc), `make no-resonator`.
+   * - N2
+     - A self-biased inverter cannot hold k or its phase over the corners.
+     - critical
+     - A common-source NMOS with a diode load, biased by a leg of VBP1, which carries the share
+       that rises with temperature. Its gain is 1.02 to 1.07, k is 0.42 to 0.53 and its lag 8 to
+       14 degrees at 603 MHz over the eight corners. The gain is near the width ratio, not 2 to 3 as
+       planned, because a gain near 1 keeps the drawn DN node fast (failure notes).
+     - the preamp testbench at every corner (an_603, lagn_deg, k_603), `make neutralizer-window`.
+   * - N3
+     - k held at 603 MHz only over-cancels Cf below the neutralizer's pole.
+     - major
+     - The neutralizer is flat from below 1 MHz, so its largest k is at the bottom of the sweep,
+       0.53 to 0.69 with Cf 20% low (limit 0.7).
+     - the preamp testbench (k_max_cf_low), stability at the four corners, `make resonator-spread`.
+   * - N4
+     - The budgets contradicted each other and the economy limit.
+     - major
+     - The neutralizer draws 94 uA at tt and 109 uA at ss_hot (operating point of the schematic). Economy pays for it from the stage 3
+       range leg, whose always-on unit is 10% under and switched unit 10% over, so economy draws
+       less and the full range the same.
+     - supply_full and supply_econ in CI.
+   * - N5
+     - With less lag the full range grows only once the neutralizer is biased, and a neutralizer
+       off in economy leaves a switch to full with no window.
+     - major
+     - The neutralizer's load hangs on VBP1, which RANGE never switches, and GN settles by about
+       0.6 us at ss_cold. The model has the neutralizer as its own tanh path, fitted from block runs.
+     - startup_full with growth_us at ss_cold, `make range-switch`, model_amplitude in CI.
 
 Recorded runs
 -------------

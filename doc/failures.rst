@@ -435,3 +435,25 @@ The first cut of the neutralizer lagged 13 degrees at tt and 18 at ss_cold on th
 to GN, which roughly doubled the node's capacitance. A wider diode with a larger XCN lowers the
 part of the lag that the node's own capacitance sets, and the rppd in the diode's gate adds a zero
 above 1 GHz. The lag is 8 to 14 degrees drawn.
+
+Model amplitude of the neutralizer build
+----------------------------------------
+
+With the neutralizer and the re-centred loop, the model testbench read the full range 27 to 71%
+over the transistors (tanh neutralizer path alone, single runs on the netlists of commit dd6724a,
+2026-12-25). XO now swings from about 0.12 to 1.15 V at tt, some 15 times XI, so both stage 3
+devices leave saturation at its peaks, and the neutralizer's gain rises by up to a quarter and
+lags by 20 to 27 degrees more at large swing. Three attempts, each at the four corners:
+
+- Attempt 1: two softplus knees at XO, fitted to a DC sweep of XO with G3 held. Left in the
+  calibration records, they pulled isat up until the model met its target again (16.4 and 26.6% at
+  tt and ss_hot), so the calibration now leaves them out: 16.4, 24.2, 26.6 and 13.8% at tt,
+  ss_cold, ss_hot and ff_cold.
+- Attempt 2: the neutralizer's rise (a cubic term before its tanh) and lag (a capacitance at N that
+  grows with its swing), fitted to the complex ratio over the XO staircase: 6.8, 20.5, 11.6 and
+  7.4%.
+- Attempt 3: that fit weighted by the swing, since the loop runs near the top of the staircase:
+  19.3% at ss_cold.
+
+ss_cold stays over the 15% limit (pending list). The transistors' XO mean rises by about 0.1 V in
+oscillation, which the model does not follow (model note).

@@ -21,13 +21,22 @@ the sign of g1. XO sees c2 and g2 to its level vxo. The names follow the loop an
 The feedthrough neutralizer is a path of its own. The XO deviation vo = V(XO) - vxo drives the
 internal node N with
 
-    i(N) = isatn tanh(a gnode vo / isatn)
+    i(N) = isatn tanh(a gnode vo (1 + bn vo^2) / isatn)
 
-against gnode and a capacitor that places a pole at fn, so N follows -a vo at small signal, and N
-drives XN through cn. A rising XO therefore pulls current out of XN, against the current that the
-resonator's Cf carries into port 1. Its tanh saturates on its own, so a larger swing cancels less
-of Cf, as the transistors do. XN must be tied to port 1, as in the benches and in every deck of
-the fit.
+against gnode and a capacitor gnode / (2 pi fn) (1 + V(N)^2 / vq^2) that places a pole at fn at
+small signal, so N follows -a vo there, and N drives XN through cn. A rising XO therefore pulls
+current out of XN, against the current that the resonator's Cf carries into port 1. The
+transistors' neutralizer first gains by up to a quarter as XO swings to 0.15 V and then
+compresses, and it lags by 20 to 27 degrees more at 0.15 to 0.5 V. bn gives the rise, the tanh
+the compression and the capacitance that grows with V(N) the lag. XN must be tied to port 1, as
+in the benches and in every deck of the fit.
+
+XO swings some 15 times XI, from about 0.12 to 1.15 V at tt, so both stage 3 devices leave
+saturation at its peaks. Two softplus knees add that to the XO admittance,
+
+    i(XO) += ghi wclip ln(1 + exp((vo - dhi) / wclip)) - glo wclip ln(1 + exp((-vo - dlo) / wclip))
+
+with the stage 3 load's knee at dhi above vxo and that of M3 at dlo below it.
 
 Every range-dependent parameter has a full-range and an economy value (suffix `_full` and `_econ`).
 The model blends the two sets with 0.5 (1 + tanh((V(RANGE) - VDD/2) / vrange)), which is a
@@ -82,9 +91,10 @@ value from 10 to 100 mV, so a tanh behind linear poles describes it well. At ss_
 further 3 degrees at 55 mV in the full range and 6 degrees in economy, which the model does not
 follow.
 
-The drive holds XO at AC ground, but XO swings by about 0.34 V in steady oscillation at tt, nine
-times XI. Whatever XO's own swing does to stage 3 (the knee of M3 at the low peaks, the load
-transistor at the high peaks) is therefore outside the fit.
+The drive holds XO at AC ground, so XO's own swing is fitted apart: a DC sweep of XO from 0 to
+VDD with G3 held at its bias gives the sink current, and the knees are fitted to what it adds to
+the straight line near vxo. The calibration records leave the knees out, since the drive staircase
+that sets their target holds none of them, and the compared model records carry them.
 
 Neutralizer path
 ----------------
@@ -97,40 +107,32 @@ XI through a 0 V source that reads the current out of XN, so that c1 and g1 are 
   -j omega a cn / (1 + j tan(lag)). Its size gives a cn, and fn is placed so that N, loaded by
   gnode and cn, lags by the same angle.
 * A transient drives XO with a 602.5 MHz sine in steps from 50 to 500 mV, XI at AC ground, each
-  held 30 ns since the neutralizer's gate is coupled with a corner near 90 MHz (200 ns steps
-  read the same at ss_cold). isatn is the tanh whose describing function fits the fall of the
-  XN current's fundamental in least squares.
+  held 30 ns. isatn, bn and vq are fitted in least squares to the complex ratio of the XN
+  current's fundamental to its small-signal value, weighted by the swing, with the model's own
+  equation for N integrated over a few cycles in the fit script.
 
-In the runs below the fitted tanh stays within 4.1 % of the transistors from 150 to 400 mV on XO.
-The transistor records swing XO by 0.15 to 0.19 V in economy and 0.27 to 0.31 V in the full
-range at tt, ss_hot and ff_cold (the testbench's record decks of those runs, run again with
-ngspice with XO saved). Over that span the transistors' neutralizer lags by a further 5 to 13
-degrees, which the model does not follow. Its compression does matter: the full-range model
-record at ss_hot read 22.71 mV with isatn a hundred times larger, against 26.65 mV as fitted (the
-same deck run for 1.5 us). The amplitude therefore no longer scales with isat alone, so the
-calibration record is repeated from the new isat until it lands within 1 % of its target, which
-took one or two records a range.
+Single runs of `signoff sim signoff/sculpin.toml model --corner CORNER --samples 0` on the netlists
+of commit dd6724a (2026-12-25, drawn amplifier and mirror extracted with `make pex`) read, as
+error_pct of the worse range, for the three recorded attempts (failure notes, "Model amplitude of
+the neutralizer build"):
 
-Single runs of `signoff sim signoff/sculpin.toml model --corner CORNER --samples 0` on commit
-1ef4977 (2026-12-25, drawn amplifier and mirror extracted with `make pex`) read, in mV:
+=====================================================  =====  =======  ======  =======
+model                                                  tt     ss_cold  ss_hot  ff_cold
+=====================================================  =====  =======  ======  =======
+tanh neutralizer path alone                            33.5   28.7     71.3    27.1
+with the XO knees                                      16.4   24.2     26.6    13.8
+with the knees and the neutralizer's rise and lag      6.8    20.5     11.6    7.4
+the same, its fit weighted by the swing                                19.3
+=====================================================  =====  =======  ======  =======
 
-=======  ==========  ================  ==========  ================  =========  =========
-corner   full model  full transistors  econ model  econ transistors  error_pct  CPU (min)
-=======  ==========  ================  ==========  ================  =========  =========
-tt       26.88       27.62             28.67       30.50             6.01       3.2
-ss_cold  19.05       none              not run     not run           none       2.8
-ss_hot   26.62       24.72             29.22       31.89             8.38       3.6
-ff_cold  23.74       24.35             25.67       26.55             3.34       2.8
-=======  ==========  ================  ==========  ================  =========  =========
-
-At ss_cold the full-range transistor record still rang at 3 us, between 13.6 and 20.9 mV over
-its last 1.8 us with a period near 0.8 us, so its last two windows differed by 4.6 % and the
-testbench stopped without a figure (failure notes, "Amplitude that rings at ss_cold"). Its mean
-over the last 1.8 us is 17.26 mV, 10 % under the model. The planted stage 3 load slip still fails
-the row: on a copy of commit 1ef4977 with the patch applied and `make pex`, the testbench read
-36.83 % at ss_hot (full range 35.34 mV on the model, 25.83 mV on the transistors), and at ss_cold
-its transistor record did not settle either (-5.37 %). The CPU time at ss_cold is that of the
-whole command, since the testbench stopped before printing its own.
+The last row was run at ss_cold only; the CI run gives the other corners (README). The full range
+reads too high in every row. At ss_cold it stays 19.3% over the transistors (35.29 against
+29.59 mV), and model_amplitude is on the pending list there. The transistors' XO mean rises by
+about 0.1 V in oscillation at tt (0.60 V against 0.49 V at rest, the transistor record run again
+with XO saved), so its high peaks reach deeper into the load's knee, while the model's mean stayed
+near 0.54 V (the second attempt's model record, run the same way). A bias that moves with the
+swing, which no part of the model follows, is the likely cause; the path (the stage 3
+pseudo-resistor carrying the swing's mean to G3 is one) was not traced.
 
 Comparison with the transistors
 -------------------------------

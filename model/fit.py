@@ -17,7 +17,8 @@ SOURCE = ROOT / "model" / "sculpin_amp.va"
 KICK = ROOT / "benches" / "kick.inc"
 
 RANGES = {"full": {"rx": 8.95e3, "high": True}, "econ": {"rx": 3.0e3, "high": False}}
-PARAMETERS = ("g0", "isat", "f1", "f2", "c1", "g1", "c2", "g2", "vxi", "vxo", "a", "isatn", "fn", "cn")
+PARAMETERS = ("g0", "isat", "f1", "f2", "c1", "g1", "c2", "g2", "vxi", "vxo", "a", "isatn", "fn", "cn",
+              "dhi", "dlo", "ghi", "glo", "wclip", "bn", "vq")
 
 IREF = 50e-6
 GNODE = 1e-3  # S, the model's gnode, passed to it so that isatn keeps its meaning
@@ -40,9 +41,9 @@ DRIVE_RAMP = 3e-9
 DRIVE_CYCLES = 12  # read at the end of each step
 
 # NEUTRALIZER STAIRCASE
-# XO swings 0.15 to 0.2 V in economy and about 0.3 V in the full range in steady oscillation. The
-# neutralizer's gate is coupled with a corner near 90 MHz, and 30 ns steps read the same
-# compression as 200 ns steps at ss_cold.
+# XO swings by up to 0.5 V in the full range in steady oscillation. Each step is held 30 ns, which
+# read the same compression as 200 ns steps at ss_cold on the neutralizer of commit 6caf0a6; the
+# present neutralizer, coupled below 1 MHz, was not compared with longer steps.
 NEUTRALIZER_LEVELS = (0.05, 0.10, 0.15, 0.20, 0.25, 0.30, 0.35, 0.40, 0.50)  # V at XO, zero to peak
 NEUTRALIZER_STEP = 30e-9  # s
 
@@ -331,7 +332,59 @@ def fit_stage3(deviation, current):
     return gm3, float(-current.min())
 
 
+def output_sweep(folder, name, vdd, level, vxo, vg3, probe):
+    """Sink current into XO against XO's deviation from its level, G3 held at its bias."""
+    deck = f"""{name} stage 3 output
+{transistor_preamble(vdd, level)}
+.include {probe}
+CXI xi 0 1p
+VXO xo 0 dc {vxo}
+VG3 g3 0 dc {vg3}
+xamp xi xo xi vbp1 vbp2 vbp3 range vdd 0 g3 sculpin_amp_probe
+.control
+set num_threads=1
+dc VXO 0 {vdd} 5m
+let sink = -i(vxo)
+set wr_singlescale
+option numdgt=12
+wrdata {name}.txt sink
+.endc
+.end
+"""
+    ngspice(folder, name, deck)
+    level_xo, sink = columns(folder / f"{name}.txt", 2)
+    return level_xo - vxo, sink - np.interp(0.0, level_xo - vxo, sink)
+
+
+def clip(deviation, dhi, dlo, ghi, glo, width):
+    """The model's XO swing limit, the two softplus knees of sculpin_amp.va."""
+    return (ghi * width * np.logaddexp(0.0, (deviation - dhi) / width)
+            - glo * width * np.logaddexp(0.0, (-deviation - dlo) / width))
+
+
+def fit_output(deviation, current):
+    """Knees of the XO swing limit, fitted to the sink current beyond the straight line that the
+    sweep follows near the XO level."""
+    near = np.abs(deviation) <= 0.05
+    slope = np.polyfit(deviation[near], current[near], 1)[0]
+    beyond = current - slope * deviation
+
+    def residual(x):
+        dhi, dlo, ghi, glo, width = np.exp(x)
+        return (clip(deviation, dhi, dlo, ghi, glo, width) - beyond) * 1e3
+
+    top, bottom = deviation.max(), -deviation.min()
+    start = np.log([0.7 * top, 0.7 * bottom, 5e-3, 5e-3, 0.03])
+    result = least_squares(residual, start, bounds=(np.log([0.05, 0.05, 1e-6, 1e-6, 3e-3]),
+                                                    np.log([top, bottom, 1.0, 1.0, 0.2])))
+    if not result.success:
+        raise FitError(f"the XO swing limit did not converge ({result.message})")
+    dhi, dlo, ghi, glo, width = np.exp(result.x)
+    worst = float(np.max(np.abs(result.fun)) / 1e3)
+    return {"dhi": dhi, "dlo": dlo, "ghi": ghi, "glo": glo, "wclip": width}, worst
+
 # NEUTRALIZER
+
 
 def fit_neutralizer(transfer, cn):
     """a, fn and the lag in degrees from the current out of XN per volt at XO at FREQ, XN and XI at
@@ -348,6 +401,56 @@ def fit_neutralizer(transfer, cn):
                        "outside what its pole gives")
     return abs(path) / np.cos(lag) / cn, FREQ / pole, float(np.degrees(lag))
 
+
+def neutralizer_response(swings, a, fn, cn, isatn, bn, vq, cycles=6, steps=256):
+    """Fundamental of N over its small-signal value for a sine of each amplitude at XO, from the
+    model's own equation for N, integrated over a few cycles at FREQ."""
+    omega = 2 * np.pi * FREQ
+    cq = GNODE / (2 * np.pi * fn)
+    dt = 1 / (FREQ * steps)
+    swings = np.asarray(swings, dtype=float)
+
+    def slope(time, v):
+        vo = swings * np.sin(omega * time)
+        drive = isatn * np.tanh(a * GNODE * vo * (1 + bn * vo * vo) / isatn)
+        return -(GNODE * v + drive) / (cq * (1 + v * v / (vq * vq)) + cn)
+
+    v = np.zeros_like(swings)
+    time = 0.0
+    fundamental = np.zeros_like(swings, dtype=complex)
+    for step in range(cycles * steps):
+        k1 = slope(time, v)
+        k2 = slope(time + dt / 2, v + dt / 2 * k1)
+        k3 = slope(time + dt / 2, v + dt / 2 * k2)
+        k4 = slope(time + dt, v + dt * k3)
+        v = v + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        time += dt
+        if step >= (cycles - 2) * steps:
+            fundamental += v * np.exp(-1j * omega * time)
+    fundamental *= 2 / (2 * steps)
+    small = -a * GNODE * swings / (GNODE + 1j * omega * (cq + cn)) / 1j
+    return fundamental / small
+
+
+def fit_neutralizer_large(swings, share, a, fn, cn, vsatn):
+    """isatn, bn and vq of the neutralizer, fitted to the complex ratio of its current to the
+    small-signal one over the XO staircase: the transistors' gain first rises by up to a quarter and
+    then compresses, and it lags by up to some 25 degrees more at large swing."""
+    # weighted by the swing, since the loop runs near the top of the staircase
+    weight = swings / swings.max()
+
+    def residual(x):
+        isatn, bn, vq = np.exp(x[0]), x[1], np.exp(x[2])
+        error = (neutralizer_response(swings, a, fn, cn, isatn, bn, vq) - share) * weight
+        return np.concatenate([error.real, error.imag])
+
+    start = [np.log(a * GNODE * vsatn), 0.0, np.log(1.0)]
+    result = least_squares(residual, start, bounds=([np.log(1e-6), -20.0, np.log(0.02)],
+                                                    [np.log(1e-1), 200.0, np.log(100.0)]))
+    if not result.success:
+        raise FitError(f"the neutralizer's large-signal fit did not converge ({result.message})")
+    worst = float(np.max(np.abs(result.fun)))
+    return float(np.exp(result.x[0])), float(result.x[1]), float(np.exp(result.x[2])), worst
 
 def fit_neutralizer_saturation(swings, ratio):
     """XO amplitude scale of the neutralizer's tanh, fitted to its compression over the staircase."""
@@ -552,22 +655,28 @@ def fit_range(folder, vdd, name, level):
     omega = 2 * np.pi * blocks["freq"][at]
     deviation, current = stage3_sweep(folder, f"stage3_{name}", vdd, level, blocks["vxo"], blocks["vg3"])
     gm3, isat_sweep = fit_stage3(deviation, current)
+    swing, sink = output_sweep(folder, f"output_{name}", vdd, level, blocks["vxo"], blocks["vg3"],
+                               f"stage3_{name}_probe.spice")
+    knees, knee_error = fit_output(swing, sink)
     levels, admittances = drive_staircase(folder, f"drive_{name}", vdd, level)
     cn = blocks["ynn"][at].imag / omega
     a, fn, lag = fit_neutralizer(blocks["yn"], cn)
     swings, neutralizer = neutralizer_staircase(folder, f"neutralizer_{name}", vdd, level)
     share = neutralizer / blocks["yn"]
     vsatn = fit_neutralizer_saturation(swings, np.abs(share))
+    isatn, bn, vq, share_error = fit_neutralizer_large(swings, share, a, fn, cn, vsatn)
     parameters = {
         "g0": g0, "isat": isat_sweep, "f1": f1, "f2": f2,
         "c1": blocks["y11"][at].imag / omega, "g1": blocks["y11"][at].real,
         "c2": blocks["y22"].imag / (2 * np.pi * FREQ), "g2": blocks["y22"].real,
         "vxi": blocks["vxi"], "vxo": blocks["vxo"],
-        "a": a, "isatn": a * GNODE * vsatn, "fn": fn, "cn": cn,
+        "a": a, "isatn": isatn, "fn": fn, "cn": cn, "bn": bn, "vq": vq,
+        **knees,
     }
     small = np.interp(FREQ, blocks["freq"], np.abs(blocks["y21"]))
     extra = {"pole_fit_residual_pct": worst * 100, "gm3_ms": gm3 * 1e3, "cutoff_ma": isat_sweep * 1e3,
-             "y21_ms": small * 1e3, "lagn_deg": lag, "vsatn_v": vsatn}
+             "y21_ms": small * 1e3, "lagn_deg": lag, "vsatn_v": vsatn,
+             "knee_fit_error_ua": knee_error * 1e6, "neutralizer_fit_error": share_error}
     for swing, compression, tanh in zip(swings, share, tanh_ratio(swings / vsatn)):
         print(f"# {name}: XO {swing * 1e3:6.1f} mV, neutralizer {abs(compression):.3f} of small signal "
               f"(tanh {tanh:.3f}), phase {np.angle(compression, deg=True):+.1f} deg", file=sys.stderr)
@@ -607,6 +716,8 @@ def fit_model(folder, vdd):
     # The neutralizer's own saturation breaks the scaling, because a new amplitude changes how much
     # of Cf it cancels and so the compression that the loop needs. The calibration is therefore
     # repeated from the new isat until the record lands on its target.
+    # The drive staircase holds XO at AC ground, so it holds none of the XO swing limit, and the
+    # calibration records leave the limit out too. The compared model records carry it.
     conductance, capacitance, lumped = squarer_load(folder, vdd)
     figures["squarer_g_us"] = conductance * 1e6
     figures["squarer_c_ff"] = capacitance * 1e15
@@ -615,8 +726,9 @@ def fit_model(folder, vdd):
         fitted = values[name]
         drive, ratio = staircase[name]
         for attempt in range(1, CALIBRATIONS + 1):
+            unclipped = {key: dict(fitted, ghi=0.0, glo=0.0) for key, fitted in values.items()}
             amplitude, kicked, frequency = model_record(folder, f"calibration_{name}_{attempt}", vdd,
-                                                        levels[name], setting["rx"], FIRST_KICK, values,
+                                                        levels[name], setting["rx"], FIRST_KICK, unclipped,
                                                         load=lumped, step=AMPLITUDE_STEP, stops=STOPS)
             gain = abs(two_poles(frequency, fitted["g0"], fitted["f1"], fitted["f2"]))
             needed = tanh_ratio(gain * amplitude / fitted["isat"])[0]
@@ -637,7 +749,9 @@ def fit_model(folder, vdd):
     scale = {"g0": ("ms", 1e3), "isat": ("ma", 1e3), "f1": ("mhz", 1e-6), "f2": ("mhz", 1e-6),
              "c1": ("ff", 1e15), "g1": ("ms", 1e3), "c2": ("ff", 1e15), "g2": ("ms", 1e3),
              "vxi": ("v", 1.0), "vxo": ("v", 1.0), "a": ("", 1.0), "isatn": ("ua", 1e6),
-             "fn": ("mhz", 1e-6), "cn": ("ff", 1e15)}
+             "fn": ("mhz", 1e-6), "cn": ("ff", 1e15), "dhi": ("v", 1.0), "dlo": ("v", 1.0),
+             "ghi": ("ms", 1e3), "glo": ("ms", 1e3), "wclip": ("v", 1.0), "bn": ("per_v2", 1.0),
+             "vq": ("v", 1.0)}
     for name, fitted in values.items():
         for key in PARAMETERS:
             unit, factor = scale[key]

@@ -22,6 +22,13 @@ module sculpin_amp_model(XI, XO, XN, RANGE, VDD, VSS);
     parameter real isatn_full = 0.1e-3 from (0:inf); // A, neutralizer saturation into N
     parameter real fn_full = 2.2e9 from (0:inf);    // Hz, neutralizer pole
     parameter real cn_full = 8e-15 from [0:inf);    // F, N to XN
+    parameter real bn_full = 0;                     // 1/V^2, the neutralizer's expansion before its tanh
+    parameter real vq_full = 100 from (0:inf);      // V, where the capacitance at N has doubled
+    parameter real dhi_full = 0.4 from (0:inf);     // V, XO rise at which the stage 3 load leaves saturation
+    parameter real dlo_full = 0.4 from (0:inf);     // V, XO fall at which M3 leaves saturation
+    parameter real ghi_full = 0 from [0:inf);       // S, added sink conductance beyond dhi
+    parameter real glo_full = 0 from [0:inf);       // S, lost sink conductance beyond dlo
+    parameter real wclip_full = 0.03 from (0:inf);  // V, width of both knees
 
     // ECONOMY RANGE
     parameter real g0_econ = 50e-3 from (0:inf);
@@ -38,6 +45,13 @@ module sculpin_amp_model(XI, XO, XN, RANGE, VDD, VSS);
     parameter real isatn_econ = 0.1e-3 from (0:inf);
     parameter real fn_econ = 2.2e9 from (0:inf);
     parameter real cn_econ = 8e-15 from [0:inf);
+    parameter real bn_econ = 0;
+    parameter real vq_econ = 100 from (0:inf);
+    parameter real dhi_econ = 0.4 from (0:inf);
+    parameter real dlo_econ = 0.4 from (0:inf);
+    parameter real ghi_econ = 0 from [0:inf);
+    parameter real glo_econ = 0 from [0:inf);
+    parameter real wclip_econ = 0.03 from (0:inf);
 
     // COMMON
     parameter real rbias = 10e6 from (0:inf);       // Ohm, keeps a DC path at XI whatever g1 is
@@ -45,6 +59,7 @@ module sculpin_amp_model(XI, XO, XN, RANGE, VDD, VSS);
     parameter real gnode = 1e-3 from (0:inf);       // S, scale of the pole nodes and of N
 
     real full, g0, isat, f1, f2, c1, g1, c2, g2, vxi, vxo, a, isatn, fn, cn;
+    real dhi, dlo, ghi, glo, wclip, bn, vq;
     real v, vo;
 
     analog begin
@@ -64,6 +79,13 @@ module sculpin_amp_model(XI, XO, XN, RANGE, VDD, VSS);
         isatn = full * isatn_full + (1 - full) * isatn_econ;
         fn = full * fn_full + (1 - full) * fn_econ;
         cn = full * cn_full + (1 - full) * cn_econ;
+        dhi = full * dhi_full + (1 - full) * dhi_econ;
+        dlo = full * dlo_full + (1 - full) * dlo_econ;
+        ghi = full * ghi_full + (1 - full) * ghi_econ;
+        glo = full * glo_full + (1 - full) * glo_econ;
+        wclip = full * wclip_full + (1 - full) * wclip_econ;
+        bn = full * bn_full + (1 - full) * bn_econ;
+        vq = full * vq_full + (1 - full) * vq_econ;
 
         // PREAMPLIFIER POLES
         v = V(XI, VSS) - vxi;
@@ -76,13 +98,22 @@ module sculpin_amp_model(XI, XO, XN, RANGE, VDD, VSS);
 
         // FEEDTHROUGH NEUTRALIZER
         // A rising XO pulls N down, so cn carries current out of XN against the resonator's Cf.
+        // The transistors' gain rises with swing before it compresses, and the capacitance at N
+        // grows with the swing there, which adds lag.
         vo = V(XO, VSS) - vxo;
-        I(N, VSS) <+ gnode * V(N, VSS) + gnode / (`M_TWO_PI * fn) * ddt(V(N, VSS))
-                     + isatn * tanh(a * gnode * vo / isatn);
+        I(N, VSS) <+ gnode * V(N, VSS)
+                     + gnode / (`M_TWO_PI * fn) * ddt(V(N, VSS) + pow(V(N, VSS), 3) / (3 * vq * vq))
+                     + isatn * tanh(a * gnode * vo * (1 + bn * vo * vo) / isatn);
         I(XN, N) <+ cn * ddt(V(XN, N));
 
         // PORT ADMITTANCES
         I(XI, VSS) <+ (g1 + 1 / rbias) * v + c1 * ddt(V(XI, VSS));
         I(XO, VSS) <+ g2 * vo + c2 * ddt(V(XO, VSS));
+
+        // XO SWING LIMIT
+        // XO swings some 15 times XI, close to both rails. Beyond dhi the stage 3 load leaves
+        // saturation and the sink current rises; beyond dlo M3 does and it falls.
+        I(XO, VSS) <+ ghi * wclip * ln(1 + exp((vo - dhi) / wclip))
+                      - glo * wclip * ln(1 + exp((-vo - dlo) / wclip));
     end
 endmodule

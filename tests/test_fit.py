@@ -85,3 +85,30 @@ XNONE xi 0 no_such_subcircuit
 """
     with pytest.raises(fit.FitError, match="ngspice"):
         fit.ngspice_halting(tmp_path, "broken", deck, 1e-9, (50e-9, 100e-9), lambda stop, final: "done")
+
+
+# NEUTRALIZER AND XO SWING LIMIT
+
+def test_neutralizer_response_is_linear_at_small_swing():
+    ratio = fit.neutralizer_response(np.array([1e-4]), 1.05, 3e9, 12e-15, 3e-4, 0.0, 100.0)
+    assert abs(ratio[0]) == pytest.approx(1.0, abs=2e-3)
+    assert np.degrees(np.angle(ratio[0])) == pytest.approx(0.0, abs=0.3)
+
+
+def test_neutralizer_fit_recovers_its_parameters():
+    swings = np.array([0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5])
+    share = fit.neutralizer_response(swings, 1.05, 3e9, 12e-15, 3.5e-4, 20.0, 0.08)
+    isatn, bn, vq, worst = fit.fit_neutralizer_large(swings, share, 1.05, 3e9, 12e-15, 0.5)
+    assert worst < 1e-3
+    assert isatn == pytest.approx(3.5e-4, rel=0.02)
+    assert bn == pytest.approx(20.0, rel=0.05)
+    assert vq == pytest.approx(0.08, rel=0.05)
+
+
+def test_output_knees_are_recovered():
+    deviation = np.linspace(-0.5, 0.6, 221)
+    current = 0.9e-3 * deviation + fit.clip(deviation, 0.45, 0.35, 12e-3, 8e-3, 0.04)
+    knees, worst = fit.fit_output(deviation, current)
+    assert worst < 2e-6
+    assert knees["dhi"] == pytest.approx(0.45, abs=0.02)
+    assert knees["dlo"] == pytest.approx(0.35, abs=0.02)

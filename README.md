@@ -4,7 +4,9 @@ sculpin is a sustaining-amplifier hard macro for a radio's on-chip frequency ref
 603 MHz CMOS SAW resonator oscillating and squares the swing into a clock. It is built from IHP
 SG13G2 sg13_lv MOS for 1.08 to 1.32 V and -20 to 85 C. The amplifier is a three-stage
 moderate-inversion Pierce: two diode-loaded stages form a preamplifier with a deliberate lag, and a
-third drives the resonator. A cascoded mirror biases the stages from a 50 uA reference plus a share
+third drives the resonator. A feedthrough neutralizer, an inverted copy of XO driving a capacitor to
+the pin XN, cancels about half of the resonator's Cf, which widens the window in which the mode
+grows. A cascoded mirror biases the stages from a 50 uA reference plus a share
 proportional to temperature, less a share that falls with supply, and a pin selects the full range
 (resonator Rx 8.95 kOhm) or the economy range (Rx up to 3 kOhm, less current). A self-biased
 squarer drives CLK into 20 fF once XI swings by a few millivolts. The amplifier and the mirror are
@@ -19,6 +21,7 @@ drawn from the kit's PCells by two short KLayout scripts and simulated extracted
                                   +--------v------v------------------------------v---+
                                   | sculpin_amp: stage 1 -C- stage 2 -C- stage 3     |
                                   |   (lag pole at D1)     (fast D2)     (drives XO) |
+                                  |   neutralizer: XO -> (-a) -> XCN -> pin XN       |
                                   +--------------------------------------------------+
                                                   | XI
                                         +---------v---------+
@@ -30,8 +33,9 @@ drawn from the kit's PCells by two short KLayout scripts and simulated extracted
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | every block |
 | VSS | supply | 0 V | every block |
-| XI | analog | about 0.54 V | resonator port 1, stage 1 gate, squarer input |
-| XO | analog | about 0.51 V | resonator port 2, stage 3 drain |
+| XI | analog | about 0.55 V | resonator port 1, stage 1 gate, squarer input |
+| XO | analog | about 0.49 V | resonator port 2, stage 3 drain |
+| XN | analog | as XI | the neutralizer's capacitor, tied to XI at the pad |
 | IREF | current in | 50 uA into the pin | reference, sunk by the bias block |
 | RANGE | digital in | CMOS | 1 full range, 0 economy |
 | CLK | digital out | CMOS | clock into 20 fF |
