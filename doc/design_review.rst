@@ -6,9 +6,11 @@ cases came from another reading of the plan and the specification. The first tra
 then reviewed again (findings D1 to D10). Each finding below has its failing case, its severity,
 what was done and the bench or run that covers it. Rows R1 to C4 describe the first build, on the
 schematic with estimated wire loads (CI run of commit 72edb93), unless a later run is named. Rows
-D1 to D10 describe the present build, whose amplifier and mirror are drawn and simulated
-extracted. Their corner figures are from the sign-off run of the CI run of commit ab8874b unless
-another run is named.
+D1 to D10 describe the drawn build before the feedthrough neutralizer, whose amplifier and
+mirror are drawn and simulated extracted. Their corner figures are from the sign-off run of the CI
+run of commit ab8874b unless another run is named. Rows E1 to E6 and N1 to N5 come from the review
+of that drawn core and of the revised plan, and describe the neutralizer build (netlists of commit
+dd6724a, with the runs named in each row and in the section below).
 
 .. list-table::
    :header-rows: 1
@@ -295,8 +297,52 @@ another run is named.
        0.6 us at ss_cold. The model has the neutralizer as its own tanh path, fitted from block runs.
      - startup_full with growth_us at ss_cold, `make range-switch`, model_amplitude in CI.
 
-Recorded runs
--------------
+Recorded runs of the neutralizer build
+--------------------------------------
+
+The sweeps outside CI are make targets. Each ran once on 2026-12-25 on the extracted core, on the
+netlists of commit dd6724a.
+
+- `make neutralizer-window`: the loop note's table. The estimate reads within 0.2 dB of loop_full
+  at every corner. Full range 7.46 to 8.83 dB, economy 10.29 to 13.75 dB, stability 8.75 to
+  11.83 dB over the four and the crossing corners.
+- `make crossings`, each block's shortest testbench at the crossing corners:
+
+  ============  =======  ================  ================  ===========  ============
+  corner        process  full gain/rise    economy gain      stability    squarer duty
+  ============  =======  ================  ================  ===========  ============
+  ss_cold_high  ss, wcs  8.24 / -14.26 dB  10.29 dB          10.07 dB     49.7%
+  ff_hot_low    ff, bcs  7.46 / -5.35 dB   13.75 / -22.61    9.44 dB      49.5%
+  ss_hot_bcs    ss, bcs  8.16 / -6.11 dB   13.20 / -23.52    8.75 dB      49.1%
+  ff_cold_wcs   ff, wcs  7.84 / -14.44 dB  11.03 dB          11.75 dB     49.7%
+  ============  =======  ================  ================  ===========  ============
+
+  Every row holds at every crossing corner, which none of the earlier builds did. bias_block
+  settles in 0.24 to 0.43 us there. The plan's 8 dB and 14 dB gap are missed at ff_hot_low (gap
+  12.8 dB) and the 8 dB at ff_cold_wcs (pending list).
+- `make resonator-spread`, loop_full and loop_econ with Cf and both port capacitances 10% low
+  and high: the full range reads 6.77 to 9.81 dB over the 16 cases (least at ff_cold with Cf and
+  ports 10% high), rise_db -2.64 dB or less (ff_cold, Cf high and ports low), and economy 10.11
+  to 13.42 dB.
+- `make mismatch-300`, loop_full at ss_cold over 300 seeds: nominal 8.83 dB and -13.16 dB, least
+  gain_db 7.93 dB (mean 8.83, sigma 0.35 dB), greatest rise_db -7.21 dB; two seeds print no
+  rising crossing in the band.
+- `make range-switch`, full range to economy at 4 us and back at 6 us with the 8.95 kOhm
+  resonator: at tt XI went from 34.6 to 23.1 mV, settled in 0.26 us, and back to 34.6 mV in
+  0.49 us; at ss_hot from 30.1 to 25.6 mV in 0.27 us and back in 0.48 us. Both ranges settle in
+  both directions, which the build before the neutralizer did not at ss_hot.
+- `make no-resonator`, the macro with the resonator removed, XN tied to XI and 0.1 pF on each
+  port, 3 us from the supply ramp with a kick at 2 us: it oscillates at every corner in both
+  ranges, at 48.6 and 47.5 MHz (full and economy) at tt, 7.5 and 6.9 MHz at ss_cold, 23.9 and
+  20.5 MHz at ss_hot and 85.2 and 80.6 MHz at ff_cold, with 16 to 24 mV on XI. CLK toggles at
+  31 to 342 MHz, up to five times the XI frequency, since XI is far from a sine. The records were
+  read again with the cycle count of commit 2ff31c7, which first read the 7 MHz pulses at
+  ss_cold as drift.
+- `make kick`, kick_full at ss_cold: the amplitude after a kick above and below its final value
+  (loop note, "Amplitude after a kick").
+
+Recorded runs of the build before the neutralizer
+-------------------------------------------------
 
 The sweeps outside CI are make targets. Each ran once on 2026-12-25 on the extracted core. The
 transient sweeps ran on the netlists of commit 847f053, before the start-up fix of the share
@@ -362,8 +408,18 @@ sweeps were run again on the final netlists (netlists of commit ab8874b).
 Budget lines not kept
 ---------------------
 
-The plan's budget table is a set of design targets, not limits. Where the present build departs
-from it (CI run of commit ab8874b unless another run is named):
+The plan's budget table is a set of design targets, not limits. Where the neutralizer build departs
+from it:
+
+- The full range is 7.46 to 7.84 dB at ff_cold, ff_hot_low and ff_cold_wcs, under 8 dB, and the
+  gap at ff_hot_low is 12.8 dB, under 14 dB (pending list).
+- The neutralizer's gain is about 1.05, not 2 to 3, so that the drawn DN node stays fast (failure
+  notes, "Neutralizer lag from the drawn DN node").
+- The preamplifier's first pole stays near 0.4 to 0.5 GHz, not 0.8 to 1.5 GHz; the loop is
+  re-centred by G0 (loop note, "Window with the feedthrough neutralizer").
+
+Where the build before the neutralizer departed from it (CI run of commit ab8874b unless another
+run is named):
 
 - Stage currents are 0.63, 0.71 and 0.9 mA in the full range at 27 C (0.63, 0.47 and 0.45 mA in
   economy), not 0.4, 0.7 and 0.6 mA, to win back the 1.1 to 1.3 dB that the drawn wiring costs.

@@ -335,13 +335,14 @@ cycles at 602.5 MHz in series with the motional arm (benches/kick.inc), which le
 below its final amplitude without a start-up. `python3 -m sculpin.kick` reads the XI envelope at
 the end of the burst (0.149 us), 1 us after it and over the last 0.5 us of the 2.5 us record, and
 gives settle_us, the time after the burst from which the envelope stays within 10% of its final
-value. The figures below are from `make kick` at commit fb848b5 on 2026-12-25, extracted core:
+value. The figures below are from `make kick` on the netlists of commit dd6724a on 2026-12-25,
+extracted core:
 
 =========  =================  ==================  ==========  ==========  =========
 burst (V)  end of burst (mV)  1 us after it (mV)  final (mV)  settle_pct  settle_us
 =========  =================  ==================  ==========  ==========  =========
-0.6        72.65              28.86               28.85       +0.04       0.17
-0.05       10.71              28.87               28.88       -0.06       0.22
+0.6        73.47              29.71               29.70       +0.03       0.17
+0.05       11.04              29.73               29.74       -0.01       0.21
 =========  =================  ==================  ==========  ==========  =========
 
 .. image:: kick_ss_cold.png

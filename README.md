@@ -40,6 +40,14 @@ drawn from the kit's PCells by two short KLayout scripts and simulated extracted
 | RANGE | digital in | CMOS | 1 full range, 0 economy |
 | CLK | digital out | CMOS | clock into 20 fF |
 
+XN must be tied to XI at the pad, with a short wire that runs clear of XO. The testbenches tie it
+to the resonator's port 1 on the resonator's side of the Tian probe, which is the same node in the
+product, so that the probe breaks the feedthrough and the neutralizer's path together. Left open,
+XN cancels nothing and the full range, centred in the wider window, has its rising crossing above
+0 dB (+6.4 dB at tt in a single loop_full run with XN open), so it does not start. With the
+resonator removed the macro oscillates by itself at 7 to 85 MHz (`make no-resonator`), so a broken
+resonator connection gives a wrong clock, not a quiet one.
+
 ## Results
 
 Every figure below is from the sign-off run (`make test` in `.ci/run`) of the CI run on a clean
@@ -150,7 +158,8 @@ in `signoff/`):
 
 `.ci/run` installs what CI needs, runs `make test`, prints the pending list and the wall time.
 The recorded sweeps are make targets outside CI: `loop-corners`, `mismatch-300`, `duty-mismatch`,
-`crossings`, `range-switch`, `econ-rx9k` and `blocks`, whose results are in the review table, and
+`crossings`, `range-switch`, `econ-rx9k`, `blocks` and `kick` (the full range kicked at ss_cold,
+with `kick-png` for its plot), whose results are in the review table, and
 `model-rx` and `model-supply` on the model, whose results are in the model note. `no-resonator`
 (the macro with the resonator removed and XN tied to XI) and `resonator-spread` (both loop
 testbenches with the resonator's Cf and port capacitances 10% low and high) print a table of their
@@ -178,13 +187,15 @@ curves from a sign-off build.
 | signoff/sculpin_amp.toml | analog | the drawn amplifier alone: DRC, LVS, loop_gain_full, loop_gain_mismatch |
 | signoff/sculpin_bias.toml | analog | the drawn mirror alone: DRC, LVS, loop_gain_econ |
 
-Sign-off also plants four faults, each a patch applied to a copy of the project: the stage 1
-economy diode ten times too wide (too little loop gain) and the stage 3 load drawn 268 um wide for
-168 um, which clips XO at 1.08 V where the model's fit cannot see it, in the macro's configuration,
-which must fail loop_gain_mismatch and model_amplitude; the stage 2 diode with a slipped decimal
-point (too much gain: the rising crossing goes above 0 dB), which must fail loop_gain_mismatch, and
-a Via2 left out under the amplifier's capacitor bottom plates, which must fail lvs, in the drawn
-amplifier's configuration. Sign-off shares the cores among the faults of a configuration, so two
-faults a configuration give the model fault four cores, one for each corner.
+Sign-off also plants five faults, each a patch applied to a copy of the project. In the macro's
+configuration: the stage 1 economy diode ten times too wide (too little loop gain), which must
+fail loop_gain_mismatch; the stage 3 load drawn 268 um wide for 168 um, which must fail
+model_amplitude; and the stage 2 diode with a slipped decimal point, which must fail stability.
+With the neutralizer's window the decimal slip no longer lifts the rising crossing over 0 dB, but
+it brings the relaxation mode near 8 MHz to 2.2 to 4.8 dB of margin, so it was re-aimed at the
+stability row. In the drawn amplifier's configuration: the neutralizer's capacitor with ten times
+its area, which over-cancels Cf so that loop_full finds no falling crossing and
+loop_gain_mismatch must fail, and a Via2 left out under the amplifier's capacitor bottom plates,
+which must fail lvs.
 
 The macro has no logic, so there is no logic testbench, reset test or digital flow.
