@@ -101,9 +101,10 @@ XI and CLK in steady oscillation, full range at tt:
 .. image:: clk_steady.png
 
 Steady XI amplitude of the model against the motional resistance, both ranges at the four corners.
-The model is fitted at 8.95 kOhm (full) and 3 kOhm (economy), so the other points are the model's
-answer. At tt the transistors agreed within 0.3 % at 12 kOhm (full) and 5.4 % at 6 kOhm
-(economy), as the model note records:
+This curve is from the build before the neutralizer (`make model-rx` of commit 4a81277) and was
+not run again on the present model. The model is fitted at 8.95 kOhm (full) and 3 kOhm (economy),
+so the other points are the model's answer. At tt the transistors agreed within 0.3 % at 12 kOhm
+(full) and 5.4 % at 6 kOhm (economy) in that build, as the model note records:
 
 .. image:: amplitude_rx.png
 
@@ -114,13 +115,33 @@ Layouts of the amplifier (left) and the mirror (right), as drawn by `make layout
 .. image:: layout_bias.png
    :width: 48%
 
+No resonator
+------------
+
+With the resonator removed, XN tied to XI and 0.1 pF on each port, the loop through the
+neutralizer oscillates by itself at every corner in both ranges (`make no-resonator` on the
+netlists of commit dd6724a, 3 us records from the supply ramp, read again with the cycle count of
+commit 2ff31c7):
+
+=======  ==================  ==================  ============  ==============
+corner   full range (MHz)    economy (MHz)       XI (mV)       CLK (MHz)
+=======  ==================  ==================  ============  ==============
+tt       48.6                47.5                21.6 / 20.6   194 / 190
+ss_cold  7.5                 6.9                 23.9 / 22.8   31 / 33
+ss_hot   23.9                20.5                22.1 / 22.8   97 / 82
+ff_cold  85.2                80.6                17.3 / 16.4   342 / 322
+=======  ==================  ==================  ============  ==============
+
+XI and CLK are given as full range / economy. XI is far from a sine there, so CLK toggles several
+times in each of its cycles. A missing or broken resonator therefore gives a clock at a wrong
+frequency, not a quiet CLK.
+
 Limits not met
 --------------
 
-The full range is the open problem of this build. Its gap between the two zero-phase crossings is
-8.1 to 8.8 dB, and it must sit low in that window to grow fast enough, so the falling crossing
-reads under the specified 6 dB at ss_hot and ff_cold. At ss_cold and ss_hot it has not settled
-within the 4.5 us start-up record, so start-up time, frequency and duty cycle have no figure
-there. At ss_cold its amplitude also rings for microseconds after any disturbance. Frequency
-pushing is over its stretch limit of 300 ppm. The pending list of the project gives each of these
-with its best figure and the attempts made.
+The full range meets its 6 dB limit at every corner. It stays under the plan's 8 dB at ff_cold and
+at the fast crossing corners, and its gap between the crossings is 12.8 dB at ff_hot_low against
+the plan's 14 dB. The Verilog-A model reads the full range's amplitude 19% over the transistors at
+ss_cold, over the 15% limit of model_amplitude. Frequency pushing is over its stretch limit of
+300 ppm. The pending list of the project gives each of these with its best figure and the attempts
+made.

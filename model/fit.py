@@ -4,6 +4,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -696,8 +697,11 @@ def fit_model(folder, vdd):
     figures = {}
     values = {}
     staircase = {}
+    # The two ranges' block runs are apart, so they run side by side, one ngspice each.
+    with ThreadPoolExecutor(max_workers=len(RANGES)) as pool:
+        fits = {name: pool.submit(fit_range, folder, vdd, name, levels[name]) for name in RANGES}
     for name in RANGES:
-        values[name], extra, drive, ratio, phase = fit_range(folder, vdd, name, levels[name])
+        values[name], extra, drive, ratio, phase = fits[name].result()
         staircase[name] = (drive, ratio)
         figures.update({f"{key}_{name}": value for key, value in extra.items()})
         for amplitude, compression, shift in zip(drive, ratio, phase):
@@ -766,11 +770,16 @@ def main():
 
     # RECORDS
     worst = 0.0
-    for name, setting in RANGES.items():
-        point = (vdd, levels[name], setting["rx"], kicks[name])
-        model, _, _ = model_record(folder, f"model_{name}", *point, values, step=AMPLITUDE_STEP, stops=STOPS)
-        transistors, _, _ = transistor_record(folder, f"transistors_{name}", *point, step=AMPLITUDE_STEP,
-                                              stops=STOPS)
+    with ThreadPoolExecutor(max_workers=len(RANGES)) as pool:
+        runs = {}
+        for name, setting in RANGES.items():
+            point = (vdd, levels[name], setting["rx"], kicks[name])
+            runs[name] = (pool.submit(model_record, folder, f"model_{name}", *point, values, step=AMPLITUDE_STEP,
+                                      stops=STOPS),
+                          pool.submit(transistor_record, folder, f"transistors_{name}", *point,
+                                      step=AMPLITUDE_STEP, stops=STOPS))
+    for name in RANGES:
+        model, transistors = (run.result()[0] for run in runs[name])
         error = abs(model - transistors) / transistors * 100
         worst = max(worst, error)
         figures[f"amp_mv_model_{name}"] = model * 1e3

@@ -188,14 +188,16 @@ curves from a sign-off build.
 | signoff/sculpin_bias.toml | analog | the drawn mirror alone: DRC, LVS, loop_gain_econ |
 
 Sign-off also plants five faults, each a patch applied to a copy of the project. In the macro's
-configuration: the stage 1 economy diode ten times too wide (too little loop gain), which must
-fail loop_gain_mismatch; the stage 3 load drawn 268 um wide for 168 um, which must fail
-model_amplitude; and the stage 2 diode with a slipped decimal point, which must fail stability.
-With the neutralizer's window the decimal slip no longer lifts the rising crossing over 0 dB, but
-it brings the relaxation mode near 8 MHz to 2.2 to 4.8 dB of margin, so it was re-aimed at the
-stability row. In the drawn amplifier's configuration: the neutralizer's capacitor with ten times
-its area, which over-cancels Cf so that loop_full finds no falling crossing and
-loop_gain_mismatch must fail, and a Via2 left out under the amplifier's capacitor bottom plates,
-which must fail lvs.
+configuration: the stage 2 diode with a slipped decimal point, which must fail stability, and the
+stage 3 load drawn 268 um wide for 168 um, which must fail model_amplitude. With the neutralizer's
+window the decimal slip no longer lifts the rising crossing over 0 dB, but it brings the
+relaxation mode near 8 MHz to 2.2 to 4.8 dB of margin, so it was re-aimed at the stability row.
+The stage 3 slip can catch nothing while model_amplitude is open at ss_cold, and it is on the
+pending list. In the drawn amplifier's configuration: the neutralizer's capacitor with ten times
+its area, which over-cancels Cf so that loop_full finds no falling crossing, and the stage 1
+economy diode ten times too wide (too little loop gain), which must both fail loop_gain_mismatch,
+and a Via2 left out under the amplifier's capacitor bottom plates, which must fail lvs. The model
+testbench fits and runs its two ranges side by side, so the model fault's four corners fit in the
+cores that its configuration leaves it.
 
 The macro has no logic, so there is no logic testbench, reset test or digital flow.
