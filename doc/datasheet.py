@@ -22,6 +22,8 @@ ROWS = [
      EXTRACTED),
     ("Start-up time", "economy range, from the 100 ns supply ramp", "start_econ", "startup_us", "us", 2,
      EXTRACTED),
+    ("Turn to growth", "full range, XI envelope from the supply ramp", "start_full", "growth_us", "us", 2,
+     EXTRACTED),
     ("XI amplitude", "full range, zero to peak", "start_full", "amp_mv", "mV", 1, EXTRACTED),
     ("XI amplitude", "economy range, zero to peak", "start_econ", "amp_mv", "mV", 1, EXTRACTED),
     ("CLK duty cycle", "full range, 20 fF", "start_full", "duty_pct", "%", 1, EXTRACTED),

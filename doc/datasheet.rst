@@ -62,11 +62,11 @@ Use
   temperature raises the stage currents more than designed.
 - Tie RANGE high for a resonator near 8.95 kOhm and low for one of 3 kOhm or less. RANGE may
   change while the macro runs. In the recorded `make range-switch` runs at tt and ss_hot the
-  amplitude settled again within 0.34 to 0.86 us (design review notes). The economy range with an
+  amplitude settled again within 0.26 to 0.49 us (design review notes). The economy range with an
   8.95 kOhm resonator is not supported.
 - CLK starts once XI swings by a few millivolts: in the start_full records of the CI run on a
-  clean clone of commit cb67033 its first edge came with 2.0 mV on XI at tt and ff_cold, 6.1 mV at
-  ss_hot and about 20 mV at ss_cold. It did not toggle while XI was below 1 mV in any start-up
+  clean clone of commit 6756f38 its first edge came with 2.3 mV on XI at tt, 1.9 mV at ff_cold,
+  9.2 mV at ss_hot and 23 mV at ss_cold. It did not toggle while XI was below 1 mV in any start-up
   record of the sign-off run. Count on it only after the start-up time below.
 
 Electrical characteristics

@@ -306,20 +306,19 @@ Start-up at ss_cold
 -------------------
 
 The XI envelope of start_full at ss_cold, extracted core, from the sign-off run of the CI run of
-commit ab8874b (`make plots`):
+commit 6756f38 (`make plots`):
 
 .. image:: xi_envelope_ss_cold.png
 
-The ramp leaves about 0.2 mV on XI, which decays to some 5 nV while the stage biases settle (as read
-from a record written with 8 digits, whose step near 0.6 V is 10 nV; with 11 digits the CI run of
-commit 694ffa1 reads about 0.04 nV near 1.4 us and the turn to growth at 1.92 us, failure notes).
-The gated PMOS across each drain-gate pair brings D1 to its bias within about 0.7 us, but G2,
-dragged down through the coupling capacitor as D1 falls, recovers only through its pseudo-resistor,
-and the envelope turns to growth near 1.8 us. It then grows by about 25 times every 0.5 us and
-reaches about 35 mV near 3.8 us with a small overshoot, so the last two 0.5 us means still differ by
-more than 2% and the record gives no start-up figure. The start-up would be near 3.7 us, over the 3
-us limit in any case. CLK stays low until about 3.7 us, when XI has passed the squarer's detector
-threshold, and shows no edge before.
+The ramp leaves about 11 mV on XI at 0.2 us, which decays to some 30 to 60 uV near 0.55 us while
+the stage biases settle, and the envelope turns to growth at 0.53 us (growth_us). XR1 now brings
+XI and D1 to their bias by about 0.5 us, and G2, dragged down through XCC1 as D1 falls, recovers
+through the shorter XR2 by about 0.9 us. The neutralizer's GN settles by about 0.6 us (these node
+settling times are from a single ngspice run of the same deck with the bias nodes saved, on the
+netlists of commit 216c8eb). The envelope then grows by about five times every 0.2 us and reaches
+30 mV near 1.6 us with an overshoot of about 1%, and the start-up reads 1.53 us. CLK stays low until 1.48 us, when XI has passed the
+squarer's detector threshold (23 mV at its first edge), and shows no edge before.
+
 
 Amplitude after a kick
 ----------------------

@@ -172,6 +172,26 @@ held at the mirror's operating point 32.7 mV (failure notes, "Model testbench ov
 Results
 -------
 
+The figures below are from the sign-off run of the CI run on a clean clone of commit 6756f38, on
+the extracted amplifier and mirror with the squarer as a schematic. Amplitudes are the
+zero-to-peak XI envelope in mV, and the CPU time is that of the whole testbench at one corner,
+whose two ranges run side by side.
+
+==========  ==========  ================  ==========  ================  =========  =========
+corner      full model  full transistors  econ model  econ transistors  error_pct  CPU (min)
+==========  ==========  ================  ==========  ================  =========  =========
+tt          35.71       34.24             52.50       56.73             7.45       4.3
+ss_cold     35.29       29.59             38.20       42.92             19.27      3.4
+ss_hot      32.71       30.17             57.07       65.26             12.55      3.8
+ff_cold     27.49       28.63             46.05       47.04             4.00       4.1
+==========  ==========  ================  ==========  ================  =========  =========
+
+Every record ended at 0.9 or 1.5 us. The full range at ss_cold is the row's miss (pending list),
+and the causes are in the neutralizer path section above.
+
+Results of the build before the neutralizer
+-------------------------------------------
+
 The figures below are from the sign-off run of the CI run on a clean clone of commit afb22e4, on
 the extracted amplifier and mirror with the squarer as a schematic. Amplitudes are the
 zero-to-peak XI envelope in mV, and the CPU time is that of the whole testbench at one corner.

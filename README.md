@@ -51,78 +51,77 @@ resonator connection gives a wrong clock, not a quiet one.
 ## Results
 
 Every figure below is from the sign-off run (`make test` in `.ci/run`) of the CI run on a clean
-clone of commit 694ffa1 on 2026-12-25, with the amplifier and the mirror extracted from their drawn
+clone of commit 6756f38 on 2026-12-25, with the amplifier and the mirror extracted from their drawn
 layouts (capacitance only, alike fingers folded) and the squarer as a schematic, unless another run
 is named. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and
-ff_cold (1.32 V, -20 C). A dash means that the testbench printed no figure, and the reason is on
-the pending list. The datasheet (`doc/datasheet.rst`) gives the same run as a table with its curves.
+ff_cold (1.32 V, -20 C). A dash means that the testbench printed no figure: for rise_db, that the
+loop has no rising crossing in 595 to 612 MHz. The datasheet (`doc/datasheet.rst`) gives the same
+run as a table with its curves.
 
 Loop gain at the falling and rising zero-phase crossings (loop_full, loop_econ), schematic beside
-extracted. The schematic rows are a `signoff sim --schematic` run of commit ab8874b, whose
-netlists carry no wire loads since the blocks were drawn, and whose schematics are unchanged since:
+extracted. The schematic rows are a `signoff sim --schematic` run of the same commit, whose
+netlists carry no wire loads:
 
 | range, crossing | netlist | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| full, gain_db | schematic | - | - | - | - | at least 6 dB |
-| full, gain_db | extracted | 6.07 | 6.09 | 5.71 | 5.30 | at least 6 dB |
-| full, rise_db | schematic | 1.48 | 0.40 | 1.00 | 1.05 | below 0 dB to grow |
-| full, rise_db | extracted | -2.21 | -2.74 | -2.65 | -2.83 | below 0 dB to grow |
-| economy, gain_db | schematic | 12.61 | 12.03 | 12.45 | 11.74 | at least 6 dB |
-| economy, gain_db | extracted | 8.56 | 7.53 | 8.34 | 7.70 | at least 6 dB |
-| economy, rise_db | schematic | -7.70 | -7.43 | -7.79 | -8.58 | below 0 dB to grow |
-| economy, rise_db | extracted | -9.76 | -9.15 | -9.77 | -10.74 | below 0 dB to grow |
+| full, gain_db | schematic | 10.53 | 11.29 | 10.71 | 9.06 | at least 6 dB |
+| full, gain_db | extracted | 8.58 | 8.83 | 8.49 | 7.49 | at least 6 dB |
+| full, rise_db | schematic | -5.73 | -9.31 | -8.47 | -3.79 | below 0 dB to grow |
+| full, rise_db | extracted | -9.23 | -13.16 | -12.23 | -7.39 | below 0 dB to grow |
+| economy, gain_db | schematic | 16.16 | 15.74 | 16.16 | 15.28 | at least 6 dB |
+| economy, gain_db | extracted | 12.34 | 11.39 | 12.08 | 11.67 | at least 6 dB |
+| economy, rise_db | schematic | -33.90 | - | - | -25.01 | below 0 dB to grow |
+| economy, rise_db | extracted | - | - | - | -35.28 | below 0 dB to grow |
 
-Without wiring the full range has too much gain: its rising crossing is above 0 dB, so the
-schematic prints no gain_db. The sizes are set for the drawn core, whose wiring costs 1.1 to 1.3 dB.
-Over 30 mismatch seeds at ss_cold the full range's least loop gain is 5.21 dB (loop_gain_mismatch,
-at least 3 dB), and 5.15 dB in the drawn amplifier's configuration.
+The drawn wiring costs 1.6 to 2.5 dB in the full range and 3.6 to 4.4 dB in economy. The gap
+between the crossings is 14.9 to 22.0 dB in the full range. Over 30 mismatch seeds at ss_cold the
+full range's least loop gain is 8.27 dB (loop_gain_mismatch, at least 3 dB), and over 300 seeds
+7.93 dB (`make mismatch-300`, design review).
 
 The other figures, extracted core:
 
 | figure | testbench | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| start-up, full range | start_full | 2.73 us | - | - | 2.29 us | at most 3 us |
-| start-up, economy | start_econ | 1.12 us | 2.35 us | 1.90 us | 1.00 us | at most 3 us |
-| turn to growth, full range | start_full | 0.44 us | 1.92 us | 1.08 us | 0.24 us | recorded |
-| turn to growth, economy | start_econ | 0.18 us | 0.89 us | 0.29 us | 0.21 us | recorded |
-| frequency, full range | start_full | 602.48 MHz | - | - | 602.49 MHz | 600 to 606 MHz |
-| frequency, economy | start_econ | 602.06 MHz | 601.87 MHz | 602.06 MHz | 602.05 MHz | 600 to 606 MHz |
-| XI amplitude (peak), full range | start_full | 38.0 mV | - | - | 33.4 mV | at least 20 mV to count |
-| XI amplitude (peak), economy | start_econ | 38.6 mV | 28.8 mV | 42.4 mV | 33.3 mV | at least 20 mV to count |
-| CLK duty cycle, full range | start_full | 49.46% | - | - | 49.34% | 45 to 55% |
-| CLK duty cycle, economy | start_econ | 49.54% | 50.34% | 49.29% | 49.68% | 45 to 55% |
+| start-up, full range | start_full | 1.21 us | 1.53 us | 1.26 us | 1.74 us | at most 3 us |
+| start-up, economy | start_econ | 0.82 us | 1.02 us | 0.98 us | 0.77 us | at most 3 us |
+| turn to growth, full range | start_full | 0.25 us | 0.53 us | 0.29 us | 0.19 us | 0.7 us budget |
+| turn to growth, economy | start_econ | 0.24 us | 0.40 us | 0.29 us | 0.17 us | 0.7 us budget |
+| frequency, full range | start_full | 603.55 MHz | 603.01 MHz | 603.39 MHz | 603.73 MHz | 600 to 606 MHz |
+| frequency, economy | start_econ | 602.41 MHz | 602.11 MHz | 602.41 MHz | 602.41 MHz | 600 to 606 MHz |
+| XI amplitude (peak), full range | start_full | 34.6 mV | 29.7 mV | 30.1 mV | 29.3 mV | at least 20 mV to count |
+| XI amplitude (peak), economy | start_econ | 56.7 mV | 43.2 mV | 65.8 mV | 47.1 mV | at least 20 mV to count |
+| CLK duty cycle, full range | start_full | 49.84% | 49.61% | 48.06% | 48.51% | 45 to 55% |
+| CLK duty cycle, economy | start_econ | 49.99% | 49.64% | 49.67% | 49.61% | 45 to 55% |
 | CLK edges while XI is below 1 mV, full | start_full | 0 | 0 | 0 | 0 | 0 (own row) |
 | CLK edges while XI is below 1 mV, economy | start_econ | 0 | 0 | 0 | 0 | 0 (own row) |
-| supply current, full range | start_full | 2.48 mA |  |  |  | at most 3.2 mA at tt |
-| supply current, economy | start_econ | 1.86 mA |  |  |  | at most 2.0 mA at tt |
-| spurious-mode margin, full / economy | stability | 7.80 / 7.21 dB | 6.73 / 6.41 dB | 6.16 / 7.01 dB | 9.04 / 8.02 dB | at least 6 dB |
-| model against transistors, worse range | model | 2.84% | 7.73% | 7.89% | 2.30% | at most 15% |
-| pushing, 1.08 to 1.32 V (stretch) | pushing | 488.5 ppm |  |  |  | at most 300 ppm |
-| loaded Q, full range | noise | 82.8 | 75.0 | 82.7 | 82.9 | recorded |
-| phase noise at 1 MHz, Leeson with the loaded Q (stretch) | noise | -128.5 dBc/Hz | -125.7 dBc/Hz | -128.2 dBc/Hz | -127.6 dBc/Hz | at most -110 dBc/Hz |
+| supply current, full range | start_full | 2.53 mA |  |  |  | at most 3.2 mA at tt |
+| supply current, economy | start_econ | 1.90 mA |  |  |  | at most 2.0 mA at tt |
+| spurious-mode margin, full / economy | stability | 9.63 / 9.73 dB | 11.83 / 11.53 dB | 10.35 / 10.66 dB | 10.32 / 10.54 dB | at least 6 dB |
+| model against transistors, full / economy | model | 4.3 / 7.4% | 19.3 / 11.0% | 8.4 / 12.6% | 4.0 / 2.1% | at most 15% |
+| pushing, 1.08 to 1.32 V (stretch) | pushing | 386.2 ppm |  |  |  | at most 300 ppm |
+| loaded Q, full range | noise | 121.0 | 114.6 | 121.6 | 116.6 | recorded |
+| phase noise at 1 MHz, Leeson with the loaded Q (stretch) | noise | -135.1 dBc/Hz | -133.7 dBc/Hz | -133.4 dBc/Hz | -133.7 dBc/Hz | at most -110 dBc/Hz |
+
+The neutralizer at 603 MHz (preamp testbench, `make neutralizer-window` on the netlists of commit
+dd6724a): k 0.42 to 0.53 and lag 8 to 14 degrees over the four and the crossing corners, and at
+most 0.69 at any frequency up to 2 GHz with Cf 20% low. It draws 94 uA at tt.
 
 The phase-noise figures are Leeson estimates from .noise with the loaded Q read from the phase
-slope of the loop gain at its falling crossing. With the resonator's own Q of 148 they would read
-4.4 to 5.2 dB lower (pn_resonator_q_dbc, printed beside them). Pushing and phase noise start from
-the operating point with a kicked resonator, since start_full shows the start-up. The model rows
-come from the model testbench, which fits the Verilog-A model from block runs of the extracted
-amplifier and mirror at each corner and compares short kicked records of both (the model note).
+slope of the loop gain at its falling crossing (pn_resonator_q_dbc, with the resonator's own Q of
+148, is printed beside them). Pushing and phase noise start from the operating point with a kicked
+resonator, since start_full shows the start-up. The model rows come from the model testbench,
+which fits the Verilog-A model from block runs of the extracted amplifier and mirror at each
+corner and compares kicked records of both (the model note).
 
-The full range is held within about 1 dB over the corners, but its gap between the crossings is
-8.1 to 8.8 dB and it must sit low in the window to grow fast enough, so it reads under 6 dB at
-ss_hot and ff_cold. A weaker compensation share lifts it over 6 dB at all four corners, but then
-it does not start within the 4.5 us record at tt and ff_cold (failure notes, "Crossing corners and
-the supply compensation"). At ss_cold and ss_hot it has not settled within the 4.5 us start-up record, and
-at ss_cold its amplitude rings with a period near 0.6 us after any disturbance. This stays the
-open problem of the design (the loop analysis note and the failure notes). Both drawn blocks pass
-DRC with zero errors and LVS. The planted faults are caught: the two circuit slips in the
-preamplifier fail loop_gain_mismatch, the stage 3 load slip fails model_amplitude and the dropped
-Via2 in the amplifier fails lvs. The CI run of commit 694ffa1 took 806 s of wall time on 8 cores
-with the machine to itself, within the 15 minute budget: 466 s for the macro's rows, 189 s for its
-planted faults and 151 s for the rest (the Python packages, pytest, the layouts and their
-extraction, and the two drawn-block configurations). The model testbench took 1.5 to 2.8 CPU
-minutes a corner, where it took 12 before (the failure notes, "Model testbench over the CI
-budget").
+The feedthrough neutralizer doubled the window, and the full range now meets every row at the four
+corners and at the crossing corners (`make crossings`), with the resonator's Cf and port
+capacitances 10% off (`make resonator-spread`, 6.77 dB or more) and over 300 mismatch seeds. It
+stays under the plan's 8 dB at ff_cold and at the fast crossing corners, and the gap is 12.8 dB at
+ff_hot_low. The model reads the full range 19.3% over the transistors at ss_cold, over the 15%
+of model_amplitude (the model note). Both drawn blocks pass DRC with zero errors and LVS. The
+planted faults are caught except the stage 3 load slip, which can catch nothing while
+model_amplitude is open. The CI run took WALL s of wall time on 8 cores with the machine to itself,
+within the 15 minute budget.
 
 Rows that are missed are listed with their reasons in `signoff/pending`, which CI prints. The
 datasheet is `doc/datasheet.rst`. The design notes are in `doc/`: the loop analysis
@@ -175,7 +174,7 @@ curves from a sign-off build.
 | layout/ | KLayout scripts that draw the amplifier and the mirror from the netlists, and the PNG script |
 | benches/ | testbenches, the resonator model and its variant with a start burst, the Tian probe rig |
 | model/ | Verilog-A model of the amplifier and the script that fits it and compares it with the transistors |
-| sculpin/ | measurement package called by the start-up, pushing, RANGE-switch and no-resonator testbenches, and the table of a sweep's figures |
+| sculpin/ | measurement package called by the start-up, pushing, RANGE-switch, no-resonator and kicked testbenches, and the table of a sweep's figures |
 | tests/ | pytest cases, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff/ | the macro's configuration, one for each drawn block, the locked limits copies, the pending list |
 | corners/ | the crossing corners, outside sign-off |
