@@ -223,7 +223,7 @@ dd6724a, with the runs named in each row and in the section below).
      - A feedthrough neutralizer cancels about half of Cf (k 0.42 to 0.53), and the loop is
        re-centred by G0 (XO capacitor removed, stage 3 wider, stage 2 silicided load longer). Full
        range 7.46 to 8.83 dB and rise_db -5.35 dB or less at the four and the crossing corners,
-       gap 14.8 to 22.1 dB at the four corners (`make neutralizer-window`, netlists of commit
+       gap 14.9 to 22.0 dB at the four corners (`make neutralizer-window`, netlists of commit
        dd6724a). The plan's 8 dB and the 14 dB gap are
        missed at the fast corners, where the MIM capacitors are low (pending list).
      - loop_full and loop_econ at the four corners in CI, `make crossings`, `make
@@ -245,8 +245,8 @@ dd6724a, with the runs named in each row and in the section below).
      - The full-range amplitude rang at ss_cold with a period near 0.6 us.
      - major
      - No change was needed after the re-centring: kicked above and below its final amplitude at
-       ss_cold, the envelope is within 0.06% of final 1 us after the kick and within 10% from
-       0.17 and 0.22 us.
+       ss_cold, the envelope is within 0.03% of final 1 us after the kick and within 10% from
+       0.17 and 0.21 us after it (`make kick`, netlists of commit dd6724a).
      - `make kick` (kick_full at ss_cold, recorded, plotted in the loop note), startup_full and
        duty_full at ss_cold in CI.
    * - E5

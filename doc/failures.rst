@@ -420,7 +420,7 @@ signoff sim at the four corners on 2026-12-25.
   crossing corners, with the same gaps.
 
 The full range meets its 6 dB limit with 1.5 dB to spare at every corner, but it stays under the
-plan's 8 dB at ff_cold, ff_hot_low and ff_cold_wcs, and the gap at ff_hot_low is 12.9 dB against
+plan's 8 dB at ff_cold, ff_hot_low and ff_cold_wcs, and the gap at ff_hot_low is 12.8 dB against
 14 dB (pending list). The plan's estimate of 19.4 dB assumed k = 0.5 and one lag at every corner.
 At the fast corners the MIM capacitors are 10% low, so k is 0.42, the preamplifier lags least (64
 to 74 degrees against 81 to 85 at the slow cold corners), and rsil is lowest at cold and bcs, so
@@ -457,3 +457,18 @@ lags by 20 to 27 degrees more at large swing. Three attempts, each at the four c
 
 ss_cold stays over the 15% limit (pending list). The transistors' XO mean rises by about 0.1 V in
 oscillation, which the model does not follow (model note).
+
+CI over its budget with the neutralizer build
+---------------------------------------------
+
+The model testbench of the neutralizer build fits more (the XO sweep, the neutralizer's
+large-signal fit, repeated calibration records) and took 3.4 to 4.3 CPU minutes a corner, and the
+CI run of commit ad3d030 took 1199 s. Its three faults in the macro's configuration shared the
+cores, so the model fault's four corners ran two at a time (515 s of faults). The model testbench
+now fits and runs its two ranges side by side, and the stage 1 fault moved to the drawn
+amplifier's configuration, whose loop row it fails the same way: 905 s in the CI run of commit
+6756f38. Running the two staircases of a range and the four compared records side by side as
+well made it 954 s (CI run of commit 9c8d7eb), since the sign-off phase is bound by the cores and
+the extra processes slowed the start-up records, so that went out again. The start-up records
+were shortened from 4.5 to 4 us, 1 us beyond the 3 us limit, since every start-up of the build
+ends by 1.75 us.

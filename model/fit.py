@@ -659,13 +659,10 @@ def fit_range(folder, vdd, name, level):
     swing, sink = output_sweep(folder, f"output_{name}", vdd, level, blocks["vxo"], blocks["vg3"],
                                f"stage3_{name}_probe.spice")
     knees, knee_error = fit_output(swing, sink)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        drive_run = pool.submit(drive_staircase, folder, f"drive_{name}", vdd, level)
-        neutralizer_run = pool.submit(neutralizer_staircase, folder, f"neutralizer_{name}", vdd, level)
-    levels, admittances = drive_run.result()
+    levels, admittances = drive_staircase(folder, f"drive_{name}", vdd, level)
     cn = blocks["ynn"][at].imag / omega
     a, fn, lag = fit_neutralizer(blocks["yn"], cn)
-    swings, neutralizer = neutralizer_run.result()
+    swings, neutralizer = neutralizer_staircase(folder, f"neutralizer_{name}", vdd, level)
     share = neutralizer / blocks["yn"]
     vsatn = fit_neutralizer_saturation(swings, np.abs(share))
     isatn, bn, vq, share_error = fit_neutralizer_large(swings, share, a, fn, cn, vsatn)
@@ -700,8 +697,8 @@ def fit_model(folder, vdd):
     figures = {}
     values = {}
     staircase = {}
-    # The two ranges' block runs are apart, so they run side by side, one ngspice each, and so do
-    # the two staircases of a range and the four compared records.
+    # The two ranges' block runs are apart, so they run side by side, one ngspice each. Running the
+    # staircases and the records four at a time as well slowed the whole CI run (failure notes).
     with ThreadPoolExecutor(max_workers=len(RANGES)) as pool:
         fits = {name: pool.submit(fit_range, folder, vdd, name, levels[name]) for name in RANGES}
     for name in RANGES:
@@ -774,7 +771,7 @@ def main():
 
     # RECORDS
     worst = 0.0
-    with ThreadPoolExecutor(max_workers=2 * len(RANGES)) as pool:
+    with ThreadPoolExecutor(max_workers=len(RANGES)) as pool:
         runs = {}
         for name, setting in RANGES.items():
             point = (vdd, levels[name], setting["rx"], kicks[name])
