@@ -6,7 +6,7 @@ sculpin start-up from the supply ramp, economy range, Rx 3 kOhm
 .control
 set num_threads=1
 save v(xi) v(clk) i(vsup)
-tran 10p 4u 0 25p
+tran 10p 3.5u 0 25p
 
 * WAVEFORMS FOR THE MEASUREMENT PACKAGE
 set wr_singlescale

@@ -467,8 +467,9 @@ CI run of commit ad3d030 took 1199 s. Its three faults in the macro's configurat
 cores, so the model fault's four corners ran two at a time (515 s of faults). The model testbench
 now fits and runs its two ranges side by side, and the stage 1 fault moved to the drawn
 amplifier's configuration, whose loop row it fails the same way: 905 s in the CI run of commit
-6756f38. Running the two staircases of a range and the four compared records side by side as
-well made it 954 s (CI run of commit 9c8d7eb), since the sign-off phase is bound by the cores and
-the extra processes slowed the start-up records, so that went out again. The start-up records
-were shortened from 4.5 to 4 us, 1 us beyond the 3 us limit, since every start-up of the build
-ends by 1.75 us.
+6756f38 (a one-minute scratch sweep ran beside it). Running the two staircases of a range and the
+four compared records side by side as well made it 954 s (CI run of commit 9c8d7eb), since the
+sign-off phase is bound by the cores and the extra processes slowed the start-up records, so that
+went out again, and 4 us start-up records alone still read 956 s (commit 5464ce8). The start-up
+records are now 3.5 us long, since every start-up of the build ends by 1.75 us, and the drive
+staircase's steps 0.15 us, since the shorter pseudo-resistors settle faster (model note).

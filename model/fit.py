@@ -34,10 +34,11 @@ FIT_HIGH = 2e9
 
 # DRIVE STAIRCASE
 DRIVE_LEVELS = (0.010, 0.020, 0.030, 0.040, 0.055, 0.075, 0.100)  # V at XI, zero to peak
-# The stage biases follow a step of the drive with a time constant near 150 ns at ss_cold. Read
-# 70 ns into a single step from the operating point, the compression at 20 mV there was 8 % short
-# of its value at 1 us, and at 30 mV in economy at tt 9 % over it, so each step lasts 0.3 us.
-DRIVE_STEP = 300e-9  # s
+# The stage biases follow a step of the drive. With the first build's long pseudo-resistors a
+# step read 70 ns in was 8 % off its value at 1 us, and steps lasted 0.3 us. The shorter
+# pseudo-resistors of the neutralizer build settle faster, and 0.15 us steps moved the model's
+# amplitude by 0.1 mV or less at ss_cold and tt (single runs on the netlists of commit 5464ce8).
+DRIVE_STEP = 150e-9  # s
 DRIVE_RAMP = 3e-9
 DRIVE_CYCLES = 12  # read at the end of each step
 
