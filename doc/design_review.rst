@@ -288,7 +288,7 @@ dd6724a, with the runs named in each row and in the section below).
      - The neutralizer draws 94 uA at tt and 109 uA at ss_hot (operating point of the schematic). Economy pays for it from the stage 3
        range leg, whose always-on unit is 10% under and switched unit 10% over, so economy draws
        less and the full range the same: 2.53 mA full and 1.90 mA economy at tt (CI run of commit
-       6756f38).
+       9074ffe).
      - supply_full and supply_econ in CI.
    * - N5
      - With less lag the full range grows only once the neutralizer is biased, and a neutralizer
@@ -341,6 +341,10 @@ netlists of commit dd6724a.
   ss_cold as drift.
 - `make kick`, kick_full at ss_cold: the amplitude after a kick above and below its final value
   (loop note, "Amplitude after a kick").
+
+`make duty-mismatch`, `make econ-rx9k`, `make blocks`, `make loop-corners`, `make model-rx` and
+`make model-supply` were not run again on the neutralizer build; their figures below and in the
+model note are of the earlier build.
 
 Recorded runs of the build before the neutralizer
 -------------------------------------------------

@@ -306,12 +306,13 @@ Start-up at ss_cold
 -------------------
 
 The XI envelope of start_full at ss_cold, extracted core, from the sign-off run of the CI run of
-commit 6756f38 (`make plots`):
+commit 9074ffe (`make plots`):
 
 .. image:: xi_envelope_ss_cold.png
 
-The ramp leaves about 11 mV on XI at 0.2 us, which decays to some 30 to 60 uV near 0.55 us while
-the stage biases settle, and the envelope turns to growth at 0.53 us (growth_us). XR1 now brings
+The ramp leaves a few millivolts of spikes on XI in its first 0.2 us, which decay to about 5 uV
+near 0.5 us while the stage biases settle, and the envelope turns to growth at 0.53 us
+(growth_us). XR1 now brings
 XI and D1 to their bias by about 0.5 us, and G2, dragged down through XCC1 as D1 falls, recovers
 through the shorter XR2 by about 0.9 us. The neutralizer's GN settles by about 0.6 us (these node
 settling times are from a single ngspice run of the same deck with the bias nodes saved, on the

@@ -73,9 +73,10 @@ their own bias through large capacitors, as in the preamp testbench.
 * A DC sweep of the G3 gate with XO held at its level gives gm3 and the current at which M3 cuts
   off. That current is the first isat.
 * A transient drives XI with a 602.5 MHz sine in steps from 10 to 100 mV, XO being held at AC
-  ground by 20 pF so that its DC level can follow the stage 3 current. Each step lasts 0.3 us,
-  because the stage biases follow a step with a time constant near 150 ns at ss_cold. The
-  fundamental of the sink current gives the large-signal transadmittance at each step.
+  ground by 20 pF so that its DC level can follow the stage 3 current. Each step lasts 0.15 us,
+  long enough for the stage biases of the neutralizer build to follow a step (0.3 us steps moved
+  the model's amplitude by 0.1 mV or less at ss_cold and tt, single runs on the netlists of
+  commit 5464ce8). The fundamental of the sink current gives the large-signal transadmittance at each step.
 * A model transient with the first isat settles where the describing function of the tanh has
   fallen to the compression that the linear loop needs. isat is then scaled so that the model
   reaches this compression at the XI amplitude where the driven transistors reach it. In this
@@ -172,7 +173,7 @@ held at the mirror's operating point 32.7 mV (failure notes, "Model testbench ov
 Results
 -------
 
-The figures below are from the sign-off run of the CI run on a clean clone of commit 6756f38, on
+The figures below are from the sign-off run of the CI run on a clean clone of commit 9074ffe, on
 the extracted amplifier and mirror with the squarer as a schematic. Amplitudes are the
 zero-to-peak XI envelope in mV, and the CPU time is that of the whole testbench at one corner,
 whose two ranges run side by side.
@@ -180,10 +181,10 @@ whose two ranges run side by side.
 ==========  ==========  ================  ==========  ================  =========  =========
 corner      full model  full transistors  econ model  econ transistors  error_pct  CPU (min)
 ==========  ==========  ================  ==========  ================  =========  =========
-tt          35.71       34.24             52.50       56.73             7.45       4.3
-ss_cold     35.29       29.59             38.20       42.92             19.27      3.4
-ss_hot      32.71       30.17             57.07       65.26             12.55      3.8
-ff_cold     27.49       28.63             46.05       47.04             4.00       4.1
+tt          35.75       34.21             52.53       56.71             7.36       3.3
+ss_cold     35.26       29.58             38.47       42.92             19.18      2.6
+ss_hot      32.78       30.17             57.35       65.17             12.00      2.8
+ff_cold     27.52       28.58             45.99       47.09             3.71       3.3
 ==========  ==========  ================  ==========  ================  =========  =========
 
 Every record ended at 0.9 or 1.5 us. The full range at ss_cold is the row's miss (pending list),

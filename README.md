@@ -51,7 +51,7 @@ resonator connection gives a wrong clock, not a quiet one.
 ## Results
 
 Every figure below is from the sign-off run (`make test` in `.ci/run`) of the CI run on a clean
-clone of commit 6756f38 on 2026-12-25, with the amplifier and the mirror extracted from their drawn
+clone of commit 9074ffe on 2026-12-25, with the amplifier and the mirror extracted from their drawn
 layouts (capacitance only, alike fingers folded) and the squarer as a schematic, unless another run
 is named. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and
 ff_cold (1.32 V, -20 C). A dash means that the testbench printed no figure: for rise_db, that the
@@ -75,7 +75,8 @@ netlists carry no wire loads:
 
 The drawn wiring costs 1.6 to 2.5 dB in the full range and 3.6 to 4.4 dB in economy. The gap
 between the crossings is 14.9 to 22.0 dB in the full range. Over 30 mismatch seeds at ss_cold the
-full range's least loop gain is 8.27 dB (loop_gain_mismatch, at least 3 dB), and over 300 seeds
+full range's least loop gain is 8.27 dB (loop_gain_mismatch, at least 3 dB), 8.17 dB in the drawn
+amplifier's configuration, and over 300 seeds
 7.93 dB (`make mismatch-300`, design review).
 
 The other figures, extracted core:
@@ -90,14 +91,14 @@ The other figures, extracted core:
 | frequency, economy | start_econ | 602.41 MHz | 602.11 MHz | 602.41 MHz | 602.41 MHz | 600 to 606 MHz |
 | XI amplitude (peak), full range | start_full | 34.6 mV | 29.7 mV | 30.1 mV | 29.3 mV | at least 20 mV to count |
 | XI amplitude (peak), economy | start_econ | 56.7 mV | 43.2 mV | 65.8 mV | 47.1 mV | at least 20 mV to count |
-| CLK duty cycle, full range | start_full | 49.84% | 49.61% | 48.06% | 48.51% | 45 to 55% |
+| CLK duty cycle, full range | start_full | 49.83% | 49.61% | 48.06% | 48.51% | 45 to 55% |
 | CLK duty cycle, economy | start_econ | 49.99% | 49.64% | 49.67% | 49.61% | 45 to 55% |
 | CLK edges while XI is below 1 mV, full | start_full | 0 | 0 | 0 | 0 | 0 (own row) |
 | CLK edges while XI is below 1 mV, economy | start_econ | 0 | 0 | 0 | 0 | 0 (own row) |
 | supply current, full range | start_full | 2.53 mA |  |  |  | at most 3.2 mA at tt |
 | supply current, economy | start_econ | 1.90 mA |  |  |  | at most 2.0 mA at tt |
 | spurious-mode margin, full / economy | stability | 9.63 / 9.73 dB | 11.83 / 11.53 dB | 10.35 / 10.66 dB | 10.32 / 10.54 dB | at least 6 dB |
-| model against transistors, full / economy | model | 4.3 / 7.4% | 19.3 / 11.0% | 8.4 / 12.6% | 4.0 / 2.1% | at most 15% |
+| model against transistors, full / economy | model | 4.5 / 7.4% | 19.2 / 10.4% | 8.7 / 12.0% | 3.7 / 2.3% | at most 15% |
 | pushing, 1.08 to 1.32 V (stretch) | pushing | 386.2 ppm |  |  |  | at most 300 ppm |
 | loaded Q, full range | noise | 121.0 | 114.6 | 121.6 | 116.6 | recorded |
 | phase noise at 1 MHz, Leeson with the loaded Q (stretch) | noise | -135.1 dBc/Hz | -133.7 dBc/Hz | -133.4 dBc/Hz | -133.7 dBc/Hz | at most -110 dBc/Hz |
@@ -117,11 +118,13 @@ The feedthrough neutralizer doubled the window, and the full range now meets eve
 corners and at the crossing corners (`make crossings`), with the resonator's Cf and port
 capacitances 10% off (`make resonator-spread`, 6.77 dB or more) and over 300 mismatch seeds. It
 stays under the plan's 8 dB at ff_cold and at the fast crossing corners, and the gap is 12.8 dB at
-ff_hot_low. The model reads the full range 19.3% over the transistors at ss_cold, over the 15%
+ff_hot_low. The model reads the full range 19.2% over the transistors at ss_cold, over the 15%
 of model_amplitude (the model note). Both drawn blocks pass DRC with zero errors and LVS. The
 planted faults are caught except the stage 3 load slip, which can catch nothing while
-model_amplitude is open. The CI run took WALL s of wall time on 8 cores with the machine to itself,
-within the 15 minute budget.
+model_amplitude is open. The CI run took 810 s of wall time on 8 cores with the machine to itself,
+within the 15 minute budget: 482 s for the macro's rows, 162 s for its planted faults and the rest
+for the Python packages, pytest, the layouts, their extraction and the two drawn-block
+configurations.
 
 Rows that are missed are listed with their reasons in `signoff/pending`, which CI prints. The
 datasheet is `doc/datasheet.rst`. The design notes are in `doc/`: the loop analysis
