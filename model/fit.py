@@ -303,25 +303,7 @@ def stage3_sweep(folder, name, vdd, level, vxo, vg3):
     (folder / f"{name}_probe.spice").write_text(text + "\n")
 
     low, high = max(vg3 - SWEEP_SPAN, 0.0), min(vg3 + SWEEP_SPAN, vdd)
-    deck = f"""{name} stage 3 transfer
-{transistor_preamble(vdd, level)}
-.include {name}_probe.spice
-CXI xi 0 1p
-VXO xo 0 dc {vxo}
-VG3 g3 0 dc {vg3}
-xamp xi xo xi vbp1 vbp2 vbp3 range vdd 0 g3 sculpin_amp_probe
-.control
-set num_threads=1
-dc VG3 {low} {high} 5m
-let sink = -i(vxo)
-set wr_singlescale
-option numdgt=12
-wrdata {name}.txt sink
-.endc
-.end
-"""
-    ngspice(folder, name, deck)
-    gate, sink = columns(folder / f"{name}.txt", 2)
+    gate, sink = stage3_dc(folder, name, vdd, level, vxo, vg3, f"{name}_probe.spice", f"VG3 {low} {high}")
     deviation = gate - vg3
     current = sink - np.interp(0.0, deviation, sink)
     return deviation, current
@@ -334,9 +316,10 @@ def fit_stage3(deviation, current):
     return gm3, float(-current.min())
 
 
-def output_sweep(folder, name, vdd, level, vxo, vg3, probe):
-    """Sink current into XO against XO's deviation from its level, G3 held at its bias."""
-    deck = f"""{name} stage 3 output
+def stage3_dc(folder, name, vdd, level, vxo, vg3, probe, sweep):
+    """Sink current into XO over a DC sweep of VG3 or VXO ("SOURCE START STOP"), with G3 and XO
+    held by sources at their levels otherwise."""
+    deck = f"""{name} stage 3 DC sweep
 {transistor_preamble(vdd, level)}
 .include {probe}
 CXI xi 0 1p
@@ -345,7 +328,7 @@ VG3 g3 0 dc {vg3}
 xamp xi xo xi vbp1 vbp2 vbp3 range vdd 0 g3 sculpin_amp_probe
 .control
 set num_threads=1
-dc VXO 0 {vdd} 5m
+dc {sweep} 5m
 let sink = -i(vxo)
 set wr_singlescale
 option numdgt=12
@@ -354,7 +337,12 @@ wrdata {name}.txt sink
 .end
 """
     ngspice(folder, name, deck)
-    level_xo, sink = columns(folder / f"{name}.txt", 2)
+    return columns(folder / f"{name}.txt", 2)
+
+
+def output_sweep(folder, name, vdd, level, vxo, vg3, probe):
+    """Sink current into XO against XO's deviation from its level, G3 held at its bias."""
+    level_xo, sink = stage3_dc(folder, name, vdd, level, vxo, vg3, probe, f"VXO 0 {vdd}")
     return level_xo - vxo, sink - np.interp(0.0, level_xo - vxo, sink)
 
 
