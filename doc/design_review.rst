@@ -288,7 +288,7 @@ dd6724a, with the runs named in each row and in the section below).
      - The neutralizer draws 94 uA at tt and 109 uA at ss_hot (operating point of the schematic). Economy pays for it from the stage 3
        range leg, whose always-on unit is 10% under and switched unit 10% over, so economy draws
        less and the full range the same: 2.53 mA full and 1.90 mA economy at tt (CI run of commit
-       9074ffe).
+       4ba7400).
      - supply_full and supply_econ in CI.
    * - N5
      - With less lag the full range grows only once the neutralizer is biased, and a neutralizer

@@ -472,4 +472,5 @@ four compared records side by side as well made it 954 s (CI run of commit 9c8d7
 sign-off phase is bound by the cores and the extra processes slowed the start-up records, so that
 went out again, and 4 us start-up records alone still read 956 s (commit 5464ce8). The start-up
 records are now 3.5 us long, since every start-up of the build ends by 1.75 us, and the drive
-staircase's steps 0.15 us, since the shorter pseudo-resistors settle faster (model note).
+staircase's steps 0.15 us, since the shorter pseudo-resistors settle faster (model note). The CI
+runs of commits 9074ffe and 4ba7400 took 810 and 805 s.

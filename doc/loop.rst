@@ -306,7 +306,7 @@ Start-up at ss_cold
 -------------------
 
 The XI envelope of start_full at ss_cold, extracted core, from the sign-off run of the CI run of
-commit 9074ffe (`make plots`):
+commit 4ba7400 (`make plots`):
 
 .. image:: xi_envelope_ss_cold.png
 

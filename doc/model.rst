@@ -173,7 +173,7 @@ held at the mirror's operating point 32.7 mV (failure notes, "Model testbench ov
 Results
 -------
 
-The figures below are from the sign-off run of the CI run on a clean clone of commit 9074ffe, on
+The figures below are from the sign-off run of the CI run on a clean clone of commit 4ba7400, on
 the extracted amplifier and mirror with the squarer as a schematic. Amplitudes are the
 zero-to-peak XI envelope in mV, and the CPU time is that of the whole testbench at one corner,
 whose two ranges run side by side.

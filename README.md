@@ -51,7 +51,7 @@ resonator connection gives a wrong clock, not a quiet one.
 ## Results
 
 Every figure below is from the sign-off run (`make test` in `.ci/run`) of the CI run on a clean
-clone of commit 9074ffe on 2026-12-25, with the amplifier and the mirror extracted from their drawn
+clone of commit 4ba7400 on 2026-12-25, with the amplifier and the mirror extracted from their drawn
 layouts (capacitance only, alike fingers folded) and the squarer as a schematic, unless another run
 is named. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and
 ff_cold (1.32 V, -20 C). A dash means that the testbench printed no figure: for rise_db, that the
@@ -121,8 +121,8 @@ stays under the plan's 8 dB at ff_cold and at the fast crossing corners, and the
 ff_hot_low. The model reads the full range 19.2% over the transistors at ss_cold, over the 15%
 of model_amplitude (the model note). Both drawn blocks pass DRC with zero errors and LVS. The
 planted faults are caught except the stage 3 load slip, which can catch nothing while
-model_amplitude is open. The CI run took 810 s of wall time on 8 cores with the machine to itself,
-within the 15 minute budget: 482 s for the macro's rows, 162 s for its planted faults and the rest
+model_amplitude is open. The CI run took 805 s of wall time on 8 cores with the machine to itself,
+within the 15 minute budget: 463 s for the macro's rows, 170 s for its planted faults and the rest
 for the Python packages, pytest, the layouts, their extraction and the two drawn-block
 configurations.
 
