@@ -3,8 +3,8 @@ import sys
 
 import numpy as np
 
-from sculpin.measure import (MIN_AMPLITUDE, MIN_SAMPLES_PER_PERIOD, STOP_TOLERANCE, MeasureError, check_samples,
-                             dominant_period, envelope, print_figures, read_wave, resample)
+from sculpin.measure import (MIN_AMPLITUDE, STOP_TOLERANCE, MeasureError, check_samples, print_figures, read_wave,
+                             resample, xi_envelope)
 
 WINDOW = 0.5e-6  # s, final averaging window
 AFTER = 1e-6  # s, from the end of the kick
@@ -44,13 +44,7 @@ def kick_figures(time, xi, kick_end, stop, after=AFTER, window=WINDOW):
 
     # XI envelope
     grid, xi_grid = resample(time, xi)
-    final_grid = grid >= end - window
-    period = dominant_period(grid[final_grid], xi_grid[final_grid])
-    coarsest = np.max(np.diff(time[time >= kick_end]))
-    if coarsest > period / MIN_SAMPLES_PER_PERIOD:
-        raise MeasureError(f"time step of {coarsest * 1e12:.0f} ps is too coarse for a "
-                           f"{period * 1e9:.3g} ns period")
-    envelope_time, envelope_value = envelope(grid, xi_grid, period)
+    envelope_time, envelope_value = xi_envelope(time, grid, xi_grid, end, kick_end, window)
 
     # figures
     last = envelope_time >= end - window

@@ -266,6 +266,18 @@ def clock_figures(time, clock, vdd):
 
 # MEASUREMENT
 
+def xi_envelope(time, grid, xi_grid, end, checked_from, window):
+    """XI envelope at the period that dominates the window before end, once the record's own time
+    step from checked_from on is fine enough for that period."""
+    final_grid = grid >= end - window
+    period = dominant_period(grid[final_grid], xi_grid[final_grid])
+    coarsest = np.max(np.diff(time[time >= checked_from]))
+    if coarsest > period / MIN_SAMPLES_PER_PERIOD:
+        raise MeasureError(f"time step of {coarsest * 1e12:.0f} ps is too coarse for a "
+                           f"{period * 1e9:.3g} ns period")
+    return envelope(grid, xi_grid, period)
+
+
 def _settled(time, xi, clk, idd, stop, vdd, window):
     """Checks and figures of the settled end of a record; also returns the XI envelope and its
     final mean in V."""
@@ -288,12 +300,7 @@ def _settled(time, xi, clk, idd, stop, vdd, window):
     if swing < MIN_AMPLITUDE:
         raise MeasureError(f"XI swings by {swing * 1e3:.3g} mV in the final window, below "
                            f"{MIN_AMPLITUDE * 1e3:g} mV, so the oscillator has not started")
-    period = dominant_period(grid[final_grid], xi_grid[final_grid])
-    coarsest = np.max(np.diff(time[time >= end - 2 * window]))
-    if coarsest > period / MIN_SAMPLES_PER_PERIOD:
-        raise MeasureError(f"time step of {coarsest * 1e12:.0f} ps is too coarse for a "
-                           f"{period * 1e9:.3g} ns period")
-    envelope_time, envelope_value = envelope(grid, xi_grid, period)
+    envelope_time, envelope_value = xi_envelope(time, grid, xi_grid, end, end - 2 * window, window)
 
     # settling and amplitude
     last = envelope_time >= end - window
