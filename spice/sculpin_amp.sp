@@ -48,7 +48,7 @@ XCC2  D2  G3  cap_cmim w=20u l=20u                       ; coupling to stage 3
 
 * STAGE 3
 XM3   XO  G3  VSS VSS sg13_lv_nmos w=40u l=0.35u ng=5   ; gm near 6.8 mS, L for drain resistance
-XP3   XO  VBP3 VDD VDD sg13_lv_pmos w=168u l=0.3u ng=42 ; 42 fingers of 4 um, 0.9 mA full, 0.45 mA economy
+XP3   XO  VBP3 VDD VDD sg13_lv_pmos w=168u l=0.3u ng=42 ; 42 fingers of 4 um, 0.9 mA full, 0.41 mA economy
 XR3   XO  VDD G3  VSS sg13_lv_nmos w=0.3u l=2.5u        ; pseudo-resistor, the high AC-coupling corner
 
 * FEEDTHROUGH NEUTRALIZER
