@@ -27,19 +27,19 @@ CLK     digital out    CMOS                 clock, 20 fF load
 Operating conditions
 --------------------
 
-=====================================  =====================  =====================================
+=====================================  =====================  ===================================================================
 quantity                               value                  note
-=====================================  =====================  =====================================
+=====================================  =====================  ===================================================================
 supply                                 1.08 to 1.32 V
 temperature                            -20 to 85 C
-reference current                      50 uA                  10 MOhm source resistance in the testbenches
+reference current                      50 uA                  on before the supply ramp starts, 10 MOhm source resistance in the testbenches
 resonator series resonance             603.06 MHz             Lx 350 uH, Cx 199 aF
 resonator feedthrough Cf               24.9 fF
 resonator port capacitance             0.206 pF each port
 motional resistance, full range        8.95 kOhm or less
 motional resistance, economy range     3 kOhm or less
 CLK load                               20 fF
-=====================================  =====================  =====================================
+=====================================  =====================  ===================================================================
 
 Use
 ---
@@ -59,7 +59,9 @@ Use
   quiet CLK.
 - Feed IREF from the chip's 50 uA reference. The stage currents are copies of it plus a share
   made inside the macro that rises with temperature, so a reference that itself rises with
-  temperature raises the stage currents more than designed.
+  temperature raises the stage currents more than designed. The start-up figures hold with the
+  reference on before the supply ramp starts. With a reference that ramps up together with the
+  supply, the full range fails the 3 us start-up limit at fast transistors, 1.08 V and 85 C.
 - Tie RANGE high for a resonator near 8.95 kOhm and low for one of 3 kOhm or less. RANGE may
   change while the macro runs. In the recorded `make range-switch` runs at tt and ss_hot the
   amplitude settled again within 0.26 to 0.49 us (design review notes). The economy range with an
@@ -74,9 +76,11 @@ Electrical characteristics
 
 Least and greatest are taken over the four sign-off corners: tt (1.2 V, 27 C), ss_cold (1.08 V,
 -20 C, slow passives), ss_hot (1.08 V, 85 C, slow passives) and ff_cold (1.32 V, -20 C, fast
-passives). Every figure comes from the sign-off run named above the table, with the amplifier and
-the mirror extracted from their layouts and the squarer as a schematic. A corner without a figure
-is named in the last column, and the section on limits not met says why.
+passives). They do not bound the operating conditions: at fast transistors and 85 C the full range
+swings less on XI and draws more supply current than these columns give. Every figure comes from
+the sign-off run named above the table, with the amplifier and the mirror extracted from their
+layouts and the squarer as a schematic. A corner without a figure is named in the last column, and
+the section on limits not met says why.
 
 .. include:: datasheet_table.rst
 

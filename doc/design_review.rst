@@ -297,6 +297,12 @@ dd6724a, with the runs named in each row and in the section below).
      - The neutralizer's load hangs on VBP1, which RANGE never switches, and GN settles by about
        0.6 us at ss_cold. The model has the neutralizer as its own tanh path, fitted from block runs.
      - startup_full with growth_us at ss_cold, `make range-switch`, model_amplitude in CI.
+   * - U1
+     - A reference ramping with VDD, or Cf high with ports low at ff_cold, slows full-range start-up
+       past 3 us.
+     - minor
+     - The datasheet and README state both conditions.
+     - No project run. The start-up testbenches turn the reference on first.
 
 Recorded runs of the neutralizer build
 --------------------------------------

@@ -53,10 +53,11 @@ resonator connection gives a wrong clock, not a quiet one.
 Every figure below is from the sign-off run (`make test` in `.ci/run`) of the CI run on a clean
 clone of commit 4ba7400 on 2026-12-25, with the amplifier and the mirror extracted from their drawn
 layouts (capacitance only, alike fingers folded) and the squarer as a schematic, unless another run
-is named. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and
-ff_cold (1.32 V, -20 C). A dash means that the testbench printed no figure: for rise_db, that the
-loop has no rising crossing in 595 to 612 MHz. The datasheet (`doc/datasheet.rst`) gives the same
-run as a table with its curves.
+is named. The start-up rows hold with the 50 uA reference on before the supply ramp, as in the
+start-up testbenches. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
+85 C) and ff_cold (1.32 V, -20 C). A dash means that the testbench printed no figure: for rise_db,
+that the loop has no rising crossing in 595 to 612 MHz. The datasheet (`doc/datasheet.rst`) gives
+the same run as a table with its curves.
 
 Loop gain at the falling and rising zero-phase crossings (loop_full, loop_econ), schematic beside
 extracted. The schematic rows are a `signoff sim --schematic` run of the same commit, whose
@@ -103,6 +104,9 @@ The other figures, extracted core:
 | loaded Q, full range | noise | 121.0 | 114.6 | 121.6 | 116.6 | recorded |
 | phase noise at 1 MHz, Leeson with the loaded Q (stretch) | noise | -135.1 dBc/Hz | -133.7 dBc/Hz | -133.4 dBc/Hz | -133.7 dBc/Hz | at most -110 dBc/Hz |
 
+These columns do not bound the operating conditions: at fast transistors and 85 C the full range
+swings less on XI and draws more supply current than they give.
+
 The neutralizer at 603 MHz (preamp testbench, `make neutralizer-window` on the netlists of commit
 dd6724a): k 0.42 to 0.53 and lag 8 to 14 degrees over the four and the crossing corners, and at
 most 0.69 at any frequency up to 2 GHz with Cf 20% low. It draws 94 uA at tt.
@@ -114,9 +118,11 @@ resonator, since start_full shows the start-up. The model rows come from the mod
 which fits the Verilog-A model from block runs of the extracted amplifier and mirror at each
 corner and compares kicked records of both (the model note).
 
-The feedthrough neutralizer doubled the window, and the full range now meets every row at the four
-corners and at the crossing corners (`make crossings`), with the resonator's Cf and port
-capacitances 10% off (`make resonator-spread`, 6.77 dB or more) and over 300 mismatch seeds. It
+The feedthrough neutralizer doubled the window. The full range's loop gain rows hold at the four
+and the crossing corners (`make crossings`), with the resonator's Cf and port capacitances 10% off
+at the four corners (`make resonator-spread`, 6.77 dB or more) and over 300 mismatch seeds at
+ss_cold (`make mismatch-300`). Start-up does not hold with that spread: at ff_cold with Cf 10% high
+and the port capacitances 10% low the full range fails the 3 us start-up limit. The full range
 stays under the plan's 8 dB at ff_cold and at the fast crossing corners, and the gap is 12.8 dB at
 ff_hot_low. The model reads the full range 19.2% over the transistors at ss_cold, over the 15%
 of model_amplitude (the model note). Both drawn blocks pass DRC with zero errors and LVS. The
