@@ -10,7 +10,9 @@ D1 to D10 describe the drawn build before the feedthrough neutralizer, whose amp
 mirror are drawn and simulated extracted. Their corner figures are from the sign-off run of the CI
 run of commit ab8874b unless another run is named. Rows E1 to E6 and N1 to N5 come from the review
 of that drawn core and of the revised plan, and describe the neutralizer build (netlists of commit
-dd6724a, with the runs named in each row and in the section below).
+dd6724a, with the runs named in each row and in the section below). Rows F1 to F5 and S1 to S5 come
+from the review of the neutralizer build and of its revision. Their fixes are not built, and the
+pending list holds each one that a row, a fault or finding E5 carries.
 
 .. list-table::
    :header-rows: 1
@@ -297,6 +299,62 @@ dd6724a, with the runs named in each row and in the section below).
      - The neutralizer's load hangs on VBP1, which RANGE never switches, and GN settles by about
        0.6 us at ss_cold. The model has the neutralizer as its own tanh path, fitted from block runs.
      - startup_full with growth_us at ss_cold, `make range-switch`, model_amplitude in CI.
+   * - F1
+     - model_amplitude reads 19% at ss_cold, because XO's mean rises in oscillation and the
+       model's bias does not follow it.
+     - major
+     - Not built. Stage 3 is to be modelled as the self-biased stage it is (S3, S4).
+     - model_amplitude in CI, missed at ss_cold (pending list).
+   * - F2
+     - The stage 3 load slip catches nothing while model_amplitude fails without it.
+     - major
+     - Not built. A figure of the model alone, such as its own loop gain, is to be printed and held.
+     - None yet. The fault is on the pending list.
+   * - F3
+     - The amplifier is still placed and routed by a program that reads the netlist, and its wire
+       sets part of the lag.
+     - major
+     - Not built (finding E5).
+     - None yet. The wire's cost is read from the schematic and extracted loop gain in the README.
+   * - F4
+     - The full range sits under the plan's 8 dB at the fast corners, and its gap is 12.8 dB at
+       ff_hot_low.
+     - minor
+     - Not built. The gap is to come from lag after F3 (S1).
+     - `make crossings` and `make neutralizer-window`, recorded. Both plan figures are on the
+       pending list.
+   * - F5
+     - With the resonator removed the clock runs at a wrong frequency.
+     - minor
+     - None. The README and the datasheet state it.
+     - `make no-resonator`, recorded.
+   * - S1
+     - The fast corners' gap came partly from the routed wire.
+     - major
+     - Not built. The schematic is to be re-centred with drawn capacitance at D1 and D2 before
+       drawing.
+     - None yet. It waits on F3 (pending list, with E5).
+   * - S2
+     - Layout scripts that read no netlist would disconnect every planted circuit fault.
+     - major
+     - Not built. Each circuit slip is to patch the subcircuit and the script's device table
+       together. Today the layout is redrawn from the patched netlist.
+     - None yet. It waits on F3 (pending list, with E5).
+   * - S3
+     - A linear pseudo-resistor in the model cannot move XO's mean.
+     - major
+     - Not built. The model's pseudo-resistor is to be a MOS expression fitted from a DC sweep.
+     - None yet. It is part of the model_amplitude miss (pending list).
+   * - S4
+     - A sweep curve in place of the tanh would drop the tanh and stage 2's compression.
+     - major
+     - Not built. The tanh stays ahead of stage 3, and M3 gets the sweep's one-sided curve.
+     - None yet. It is part of the model_amplitude miss (pending list).
+   * - S5
+     - A wiring budget judged against a wire-free schematic asks for almost no wire.
+     - minor
+     - Not built. The budget is 15 fF of wire at each of D1, D2 and XO.
+     - None yet. It waits on F3 (pending list, with E5).
    * - U1
      - A reference ramping with VDD, or Cf high with ports low at ff_cold, slows full-range start-up
        past 3 us.

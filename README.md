@@ -44,9 +44,10 @@ XN must be tied to XI at the pad, with a short wire that runs clear of XO. The t
 to the resonator's port 1 on the resonator's side of the Tian probe, which is the same node in the
 product, so that the probe breaks the feedthrough and the neutralizer's path together. Left open,
 XN cancels nothing and the full range, centred in the wider window, has its rising crossing above
-0 dB (+6.4 dB at tt in a single loop_full run with XN open), so it does not start. With the
-resonator removed the macro oscillates by itself at 7 to 85 MHz (`make no-resonator`), so a broken
-resonator connection gives a wrong clock, not a quiet one.
+0 dB (+6.4 dB at tt in a single loop_full run with XN open, netlists of commit dd6724a), so it
+does not start. With the resonator removed the macro oscillates by itself at 7 to 85 MHz
+(`make no-resonator` on the same netlists), so a broken resonator connection gives a wrong clock,
+not a quiet one.
 
 ## Results
 
