@@ -138,7 +138,7 @@ amplitude-rx:
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 DRAWN = sculpin_amp sculpin_bias
 
-.PHONY: layout pex layout-png plots datasheet
+.PHONY: layout ties pex layout-png plots datasheet
 
 # The kit's PCell library writes preprocessed code under TMPDIR by a fixed name, and two KLayout
 # runs at once (planted faults, sweeps) broke each other's PCells, so each run gets its own.
@@ -151,8 +151,13 @@ layout:
 	mkdir -p build/gds
 	$(call klayout_each,layout/$$cell.py)
 
+# The kit's deck passes an N+ area whole once any part of it is near a tie, so LU.b is measured
+# here on every part.
+ties: layout
+	$(call klayout_each,layout/ties.py -rd cell=$$cell)
+
 # Magic's netlists with alike fingers folded into one device each, which sculpin.toml simulates
-pex: layout
+pex: ties
 	mkdir -p build/pex
 	for cell in $(DRAWN); do \
 		signoff extract signoff/$$cell.toml $$cell && \

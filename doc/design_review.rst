@@ -214,11 +214,11 @@ pending list holds each one that a row, a fault or finding E5 carries.
    * - D10
      - The own script for LU.b and the wide-metal spacing never clears.
      - minor
-     - Not adopted. The kit's DRC deck in sign-off judges both rules on the drawn blocks (0 errors),
-       and the project writes no second checker of a check that sign-off makes. The item stays on
-       the pending list with that reason.
-     - drc of both drawn-block configurations, and the planted layout fault (a dropped Via2 under
-       the capacitor bottom plates), which fails lvs.
+     - Adopted for LU.b (row U2), whose kit check passes an N+ area whole once any part of it is
+       near a tie. Not adopted for the wide-metal spacing, which the kit's DRC deck in sign-off
+       judges on the drawn blocks (0 errors). That item stays on the pending list with its reason.
+     - `make ties` for LU.b, drc of both drawn-block configurations for the spacing, and the
+       planted layout fault (a dropped Via2 under the capacitor bottom plates), which fails lvs.
    * - E1
      - The window, not the spread, failed the full range: gap 8.1 to 8.8 dB, 5.30 dB at ff_cold.
      - critical
@@ -361,6 +361,15 @@ pending list holds each one that a row, a fault or finding E5 carries.
      - minor
      - The datasheet and README state both conditions.
      - No project run. The start-up testbenches turn the reference on first.
+   * - U2
+     - The mirror's 20 um fingers (XNB1, XNB2) reached 21 um from their row's only substrate tie,
+       over LU.b's 20 um, at (23.63, 56) and (29.16, 56). The kit's deck in sign-off passed them.
+     - major
+     - The row placer draws a second tie over a row whose NMOS active reaches more than 15 um
+       above its rail. Every part of each N+ area is now within 11.17 um of a tie (`make ties`,
+       2026-12-26).
+     - `make ties`, run before extraction in CI, and the planted fault that leaves the tie out,
+       which it must report.
 
 Recorded runs of the neutralizer build
 --------------------------------------

@@ -474,3 +474,14 @@ went out again, and 4 us start-up records alone still read 956 s (commit 5464ce8
 records are now 3.5 us long, since every start-up of the build ends by 1.75 us, and the drive
 staircase's steps 0.15 us, since the shorter pseudo-resistors settle faster (model note). The CI
 runs of commits 9074ffe and 4ba7400 took 810 and 805 s.
+
+Substrate tie out of reach in the mirror
+----------------------------------------
+
+The mirror's row with XNB1 and XNB2 has 20 um fingers, and the row placer tied it only in the rail
+below, so the tops of their active areas lay 21 um from a tie, over the 20 um of LU.b. The kit's
+deck in sign-off passed the layout, because it passes an N+ area whole once any part of it lies
+within reach. The placer now draws a second tie over a row whose NMOS active reaches more than
+15 um above its rail, joined to the ring on Metal1, and `make ties` measures every part of each
+N+ area before extraction: 11.17 um at most in the mirror and 9.53 um in the amplifier (`make ties`
+on the present layout scripts, 2026-12-26).

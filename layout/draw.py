@@ -33,6 +33,7 @@ RING_WIDTH = 1.00
 ITEM_GAP = 0.50
 COLUMN_GAP = 2.00
 CAP_MARGIN = 1.00    # keeps TopMetal1 of neighbouring capacitors 1.64 um apart
+TIE_REACH = 15.0     # N+ active reaching higher over its rail gets a second tie above (LU.b: 20 um)
 
 
 def snap(value, grid=0.005):
@@ -476,6 +477,14 @@ class Block:
                 item.draw(canvas, x, baseline, rail_top)
             rising = [(net, x + dx, baseline + dy) for item, x in row for net, dx, dy in item.terminals]
             floor = baseline + max(item.top for item in items) + 1.0
+
+            # second tie over tall NMOS, joined to the ring at both ends
+            reach = max((item.active.top for item in items if item.kind == 'nmos'), default=None)
+            if reach is not None and baseline + reach - rail_top > TIE_REACH:
+                tie_y = snap(baseline + max(item.top for item in items) + 0.3, 0.01)
+                canvas.pcell('ptap1', {'w': '%gu' % snap(width + 3.0, 0.01), 'l': '1u'}, -1.5, tie_y)
+                canvas.box('m1', -2.5, tie_y, width + 2.5, tie_y + RAIL_WIDTH)
+                floor = tie_y + RAIL_WIDTH + 1.0
         if rising:
             _, floor = self.channel(canvas, floor, rising, [])
 

@@ -126,7 +126,9 @@ ss_cold (`make mismatch-300`). Start-up does not hold with that spread: at ff_co
 and the port capacitances 10% low the full range fails the 3 us start-up limit. The full range
 stays under the plan's 8 dB at ff_cold and at the fast crossing corners, and the gap is 12.8 dB at
 ff_hot_low. The model reads the full range 19.2% over the transistors at ss_cold, over the 15%
-of model_amplitude (the model note). Both drawn blocks pass DRC with zero errors and LVS. The
+of model_amplitude (the model note). Both drawn blocks pass DRC with zero errors and LVS, and
+every part of their N+ areas lies within 11.17 um of a substrate tie, against the 20 um of LU.b
+(`make ties` on the present layout scripts, 2026-12-26). The
 planted faults are caught except the stage 3 load slip, which can catch nothing while
 model_amplitude is open. The CI run took 805 s of wall time on 8 cores with the machine to itself,
 within the 15 minute budget: 463 s for the macro's rows, 170 s for its planted faults and the rest
@@ -148,8 +150,10 @@ failure is on the pending list. It also needs ngspice 45, KLayout with the IHP S
 `PDK_ROOT`, Magic and netgen, OpenVAF for the Verilog-A model, GNU make and Python 3 with numpy,
 scipy and pytest (matplotlib for the plot targets only).
 
-Layout of the amplifier and the mirror into `build/gds/` (no GDS is committed), then their
-extracted netlists into `build/pex/`, with the MOS fingers that are alike folded into one device
+Layout of the amplifier and the mirror into `build/gds/` (no GDS is committed), the LU.b
+measurement of every part of their N+ areas (`make ties`, which fails on a part more than 20 um
+from a substrate tie, since the kit's deck passes an area whole once any part of it is near one),
+then their extracted netlists into `build/pex/`, with the MOS fingers that are alike folded into one device
 each so that the transient testbenches run in about half the time:
 
     make pex
@@ -181,7 +185,7 @@ curves from a sign-off build.
 | path | contents |
 |---|---|
 | spice/ | one subcircuit a block, and the top level `sculpin.sp` |
-| layout/ | KLayout scripts that draw the amplifier and the mirror from the netlists, and the PNG script |
+| layout/ | KLayout scripts that draw the amplifier and the mirror from the netlists, measure LU.b, and write the PNGs |
 | benches/ | testbenches, the resonator model and its variant with a start burst, the Tian probe rig |
 | model/ | Verilog-A model of the amplifier and the script that fits it and compares it with the transistors |
 | sculpin/ | measurement package called by the start-up, pushing, RANGE-switch, no-resonator and kicked testbenches, and the table of a sweep's figures |
@@ -196,7 +200,7 @@ curves from a sign-off build.
 | signoff/sculpin_amp.toml | analog | the drawn amplifier alone: DRC, LVS, loop_gain_full, loop_gain_mismatch |
 | signoff/sculpin_bias.toml | analog | the drawn mirror alone: DRC, LVS, loop_gain_econ |
 
-Sign-off also plants five faults, each a patch applied to a copy of the project. In the macro's
+Sign-off also plants six faults, each a patch applied to a copy of the project. In the macro's
 configuration: the stage 2 diode with a slipped decimal point, which must fail stability, and the
 stage 3 load drawn 268 um wide for 168 um, which must fail model_amplitude. With the neutralizer's
 window the decimal slip no longer lifts the rising crossing over 0 dB, but it brings the
@@ -205,8 +209,9 @@ The stage 3 slip can catch nothing while model_amplitude is open at ss_cold, and
 pending list. In the drawn amplifier's configuration: the neutralizer's capacitor with ten times
 its area, which over-cancels Cf so that loop_full finds no falling crossing, and the stage 1
 economy diode ten times too wide (too little loop gain), which must both fail loop_gain_mismatch,
-and a Via2 left out under the amplifier's capacitor bottom plates, which must fail lvs. The model
-testbench fits and runs its two ranges side by side, so the model fault's four corners fit in the
-cores that its configuration leaves it.
+and a Via2 left out under the amplifier's capacitor bottom plates, which must fail lvs. In the
+mirror's configuration: the tie over the row of 20 um fingers left out, which `make ties` must
+report. The model testbench fits and runs its two ranges side by side, so the model fault's four
+corners fit in the cores that its configuration leaves it.
 
 The macro has no logic, so there is no logic testbench, reset test or digital flow.
