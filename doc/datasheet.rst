@@ -67,8 +67,8 @@ Use
   amplitude settled again within 0.26 to 0.49 us (design review notes). The economy range with an
   8.95 kOhm resonator is not supported.
 - CLK starts once XI swings by a few millivolts: in the start_full records of the CI run on a
-  clean clone of commit 4ba7400 its first edge came with 2.3 mV on XI at tt, 1.9 mV at ff_cold,
-  9.2 mV at ss_hot and 23 mV at ss_cold. It did not toggle while XI was below 1 mV in any start-up
+  clean clone of commit 30c1d88 its first edge came with 2.3 mV on XI at tt, 1.9 mV at ff_cold,
+  8.9 mV at ss_hot and 23 mV at ss_cold. It did not toggle while XI was below 1 mV in any start-up
   record of the sign-off run. Count on it only after the start-up time below.
 
 Electrical characteristics

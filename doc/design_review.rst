@@ -366,8 +366,8 @@ pending list holds each one that a row, a fault or finding E5 carries.
        over LU.b's 20 um, at (23.63, 56) and (29.16, 56). The kit's deck in sign-off passed them.
      - major
      - The row placer draws a second tie over a row whose NMOS active reaches more than 15 um
-       above its rail. Every part of each N+ area is now within 11.17 um of a tie (`make ties`,
-       2026-12-26).
+       above its rail. Every part of each N+ area is now within 11.17 um of a tie (`make ties`
+       in the CI run of commit 30c1d88).
      - `make ties`, run before extraction in CI, and the planted fault that leaves the tie out,
        which it must report.
 

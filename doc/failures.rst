@@ -484,4 +484,4 @@ deck in sign-off passed the layout, because it passes an N+ area whole once any 
 within reach. The placer now draws a second tie over a row whose NMOS active reaches more than
 15 um above its rail, joined to the ring on Metal1, and `make ties` measures every part of each
 N+ area before extraction: 11.17 um at most in the mirror and 9.53 um in the amplifier (`make ties`
-on the present layout scripts, 2026-12-26).
+in the CI run of commit 30c1d88).

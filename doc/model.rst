@@ -173,7 +173,7 @@ held at the mirror's operating point 32.7 mV (failure notes, "Model testbench ov
 Results
 -------
 
-The figures below are from the sign-off run of the CI run on a clean clone of commit 4ba7400, on
+The figures below are from the sign-off run of the CI run on a clean clone of commit 30c1d88, on
 the extracted amplifier and mirror with the squarer as a schematic. Amplitudes are the
 zero-to-peak XI envelope in mV, and the CPU time is that of the whole testbench at one corner,
 whose two ranges run side by side.
@@ -181,14 +181,15 @@ whose two ranges run side by side.
 ==========  ==========  ================  ==========  ================  =========  =========
 corner      full model  full transistors  econ model  econ transistors  error_pct  CPU (min)
 ==========  ==========  ================  ==========  ================  =========  =========
-tt          35.75       34.21             52.53       56.71             7.36       3.3
-ss_cold     35.26       29.58             38.47       42.92             19.18      2.6
-ss_hot      32.78       30.17             57.35       65.17             12.00      2.8
-ff_cold     27.52       28.58             45.99       47.09             3.71       3.3
+tt          35.74       34.20             52.58       56.65             7.18       3.8
+ss_cold     35.23       29.59             38.49       42.93             19.06      2.9
+ss_hot      32.78       30.19             57.67       65.22             11.59      3.2
+ff_cold     27.60       28.85             46.04       47.09             4.34       4.1
 ==========  ==========  ================  ==========  ================  =========  =========
 
-Every record ended at 0.9 or 1.5 us. The full range at ss_cold is the row's miss (pending list),
-and the causes are in the neutralizer path section above.
+Every record ended at 0.9 or 1.5 us, except the full-range transistor record at ff_cold, which
+ran to 2 us. The full range at ss_cold is the row's miss (pending list), and the causes are in the
+neutralizer path section above.
 
 Results of the build before the neutralizer
 -------------------------------------------

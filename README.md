@@ -52,7 +52,7 @@ not a quiet one.
 ## Results
 
 Every figure below is from the sign-off run (`make test` in `.ci/run`) of the CI run on a clean
-clone of commit 4ba7400 on 2026-12-25, with the amplifier and the mirror extracted from their drawn
+clone of commit 30c1d88 on 2026-12-26, with the amplifier and the mirror extracted from their drawn
 layouts (capacitance only, alike fingers folded) and the squarer as a schematic, unless another run
 is named. The start-up rows hold with the 50 uA reference on before the supply ramp, as in the
 start-up testbenches. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
@@ -61,8 +61,8 @@ that the loop has no rising crossing in 595 to 612 MHz. The datasheet (`doc/data
 the same run as a table with its curves.
 
 Loop gain at the falling and rising zero-phase crossings (loop_full, loop_econ), schematic beside
-extracted. The schematic rows are a `signoff sim --schematic` run of the same commit, whose
-netlists carry no wire loads:
+extracted. The schematic rows are a `signoff sim --schematic` run of commit 4ba7400, whose
+schematics are those of commit 30c1d88 and carry no wire loads:
 
 | range, crossing | netlist | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
@@ -85,8 +85,8 @@ The other figures, extracted core:
 
 | figure | testbench | tt | ss_cold | ss_hot | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| start-up, full range | start_full | 1.21 us | 1.53 us | 1.26 us | 1.74 us | at most 3 us |
-| start-up, economy | start_econ | 0.82 us | 1.02 us | 0.98 us | 0.77 us | at most 3 us |
+| start-up, full range | start_full | 1.20 us | 1.51 us | 1.24 us | 1.77 us | at most 3 us |
+| start-up, economy | start_econ | 0.80 us | 0.98 us | 0.97 us | 0.77 us | at most 3 us |
 | turn to growth, full range | start_full | 0.25 us | 0.53 us | 0.29 us | 0.19 us | 0.7 us budget |
 | turn to growth, economy | start_econ | 0.24 us | 0.40 us | 0.29 us | 0.17 us | 0.7 us budget |
 | frequency, full range | start_full | 603.55 MHz | 603.01 MHz | 603.39 MHz | 603.73 MHz | 600 to 606 MHz |
@@ -100,8 +100,8 @@ The other figures, extracted core:
 | supply current, full range | start_full | 2.53 mA |  |  |  | at most 3.2 mA at tt |
 | supply current, economy | start_econ | 1.90 mA |  |  |  | at most 2.0 mA at tt |
 | spurious-mode margin, full / economy | stability | 9.63 / 9.73 dB | 11.83 / 11.53 dB | 10.35 / 10.66 dB | 10.32 / 10.54 dB | at least 6 dB |
-| model against transistors, full / economy | model | 4.5 / 7.4% | 19.2 / 10.4% | 8.7 / 12.0% | 3.7 / 2.3% | at most 15% |
-| pushing, 1.08 to 1.32 V (stretch) | pushing | 386.2 ppm |  |  |  | at most 300 ppm |
+| model against transistors, full / economy | model | 4.5 / 7.2% | 19.1 / 10.3% | 8.6 / 11.6% | 4.3 / 2.2% | at most 15% |
+| pushing, 1.08 to 1.32 V (stretch) | pushing | 385.0 ppm |  |  |  | at most 300 ppm |
 | loaded Q, full range | noise | 121.0 | 114.6 | 121.6 | 116.6 | recorded |
 | phase noise at 1 MHz, Leeson with the loaded Q (stretch) | noise | -135.1 dBc/Hz | -133.7 dBc/Hz | -133.4 dBc/Hz | -133.7 dBc/Hz | at most -110 dBc/Hz |
 
@@ -125,15 +125,14 @@ at the four corners (`make resonator-spread`, 6.77 dB or more) and over 300 mism
 ss_cold (`make mismatch-300`). Start-up does not hold with that spread: at ff_cold with Cf 10% high
 and the port capacitances 10% low the full range fails the 3 us start-up limit. The full range
 stays under the plan's 8 dB at ff_cold and at the fast crossing corners, and the gap is 12.8 dB at
-ff_hot_low. The model reads the full range 19.2% over the transistors at ss_cold, over the 15%
+ff_hot_low. The model reads the full range 19.1% over the transistors at ss_cold, over the 15%
 of model_amplitude (the model note). Both drawn blocks pass DRC with zero errors and LVS, and
 every part of their N+ areas lies within 11.17 um of a substrate tie, against the 20 um of LU.b
-(`make ties` on the present layout scripts, 2026-12-26). The
-planted faults are caught except the stage 3 load slip, which can catch nothing while
-model_amplitude is open. The CI run took 805 s of wall time on 8 cores with the machine to itself,
-within the 15 minute budget: 463 s for the macro's rows, 170 s for its planted faults and the rest
-for the Python packages, pytest, the layouts, their extraction and the two drawn-block
-configurations.
+(`make ties`). The planted faults are caught except the stage 3 load slip, which can catch nothing
+while model_amplitude is open. The CI run took 934 s of wall time on 8 cores and 90 CPU-minutes,
+over 15 minutes of wall time and within the plan's budget of 100 CPU-minutes: 535 s for the
+macro's rows, 181 s for its planted faults and the rest for the Python packages, pytest, the
+layouts, the LU.b measurement, their extraction and the two drawn-block configurations.
 
 Rows that are missed are listed with their reasons in `signoff/pending`, which CI prints. The
 datasheet is `doc/datasheet.rst`. The design notes are in `doc/`: the loop analysis
