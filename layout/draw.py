@@ -7,7 +7,7 @@ import sys
 import pya
 
 LAYERS = {
-    'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'nwell': (31, 0),
+    'activ': (1, 0), 'psd': (14, 0), 'poly': (5, 0), 'cont': (6, 0), 'nwell': (31, 0),
     'm1': (8, 0), 'v1': (19, 0), 'm2': (10, 0), 'v2': (29, 0), 'm3': (30, 0),
     'v3': (49, 0), 'm4': (50, 0), 'v4': (66, 0), 'm5': (67, 0),
     'tv1': (125, 0), 'tm1': (126, 0),
@@ -145,6 +145,11 @@ class Canvas:
         region = pya.Region(cell.begin_shapes_rec(self.index[layer])).merged()
         boxes = [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()]
         return sorted(boxes, key=lambda box: (box.left, box.bottom))
+
+    def substrate_tie(self, y, width):
+        # Metal1 overlaps the ring at both ends
+        self.pcell('ptap1', {'w': '%gu' % snap(width + 3.0, 0.01), 'l': '1u'}, -1.5, y)
+        self.box('m1', -2.5, y, width + 2.5, y + RAIL_WIDTH)
 
     def label(self, layer, net, x, y):
         self.top.shapes(self.layout.layer(PIN[layer], 25)).insert(pya.DText(net, snap(x), snap(y)))
@@ -463,8 +468,7 @@ class Block:
             rail_top = rail_y + RAIL_WIDTH
             baseline = rail_top + 1.0
             if 'nmos' in kinds or 'rppd' in kinds or 'rsil' in kinds:
-                canvas.pcell('ptap1', {'w': '%gu' % snap(width + 3.0, 0.01), 'l': '1u'}, -1.5, rail_y)
-                canvas.box('m1', -2.5, rail_y, width + 2.5, rail_top)
+                canvas.substrate_tie(rail_y, width)
                 self.rails.setdefault('VSS', []).append(rail_y + RAIL_WIDTH / 2)
             elif 'pmos' in kinds:
                 canvas.pcell('ntap1', {'w': '%gu' % snap(width + 1.0, 0.01), 'l': '1u'}, -0.5, rail_y)
@@ -478,12 +482,11 @@ class Block:
             rising = [(net, x + dx, baseline + dy) for item, x in row for net, dx, dy in item.terminals]
             floor = baseline + max(item.top for item in items) + 1.0
 
-            # second tie over tall NMOS, joined to the ring at both ends
+            # second tie over tall NMOS
             reach = max((item.active.top for item in items if item.kind == 'nmos'), default=None)
             if reach is not None and baseline + reach - rail_top > TIE_REACH:
                 tie_y = snap(baseline + max(item.top for item in items) + 0.3, 0.01)
-                canvas.pcell('ptap1', {'w': '%gu' % snap(width + 3.0, 0.01), 'l': '1u'}, -1.5, tie_y)
-                canvas.box('m1', -2.5, tie_y, width + 2.5, tie_y + RAIL_WIDTH)
+                canvas.substrate_tie(tie_y, width)
                 floor = tie_y + RAIL_WIDTH + 1.0
         if rising:
             _, floor = self.channel(canvas, floor, rising, [])

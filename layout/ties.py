@@ -1,7 +1,11 @@
 import math
+import os
 import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import LAYERS
 
 # LU.b, every part of an N+ area against a polygon inscribed in the 20 um circle (19.98 um apothem)
 LIMIT = 20.0
@@ -24,7 +28,7 @@ def fail(text):
     sys.exit(1)
 
 
-# LAYERS
+# LAYOUT
 layout = pya.Layout()
 try:
     layout.read('build/gds/%s.gds' % cell)
@@ -36,13 +40,13 @@ if top is None:
 dbu = layout.dbu
 
 
-def region(layer):
-    return pya.Region(top.begin_shapes_rec(layout.layer(layer, 0))).merged()
+def region(name):
+    return pya.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
 
 
-activ = region(1)
-psd = region(14)
-nwell = region(31)
+activ = region('activ')
+psd = region('psd')
+nwell = region('nwell')
 outside = pya.Region(top.bbox().enlarged(1000, 1000)) - nwell
 areas = (activ - psd) & outside     # N+ active in the substrate
 ties = (activ & psd) & outside      # substrate ties
